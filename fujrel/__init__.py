@@ -1,0 +1,1 @@
+"""Fujrel measurement and trim code"""
