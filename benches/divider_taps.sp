@@ -1,0 +1,96 @@
+* Divider taps and switches
+
+* supplies and reference
+VDD vdd 0 {vdd}
+VREFN vref 0 {vref}
+VFORCE force_src 0 {vdd}
+RFORCE force_src force 1k
+
+* control inputs through source resistance
+VTEST test_src 0 0
+RTEST test_src test_en 10k
+VBAD bad_src 0 0
+RBAD bad_src bad 10k
+VT2 t2_src 0 {vdd}
+RT2 t2_src trim2 10k
+VT1 t1_src 0 0
+RT1 t1_src trim1 10k
+VT0 t0_src 0 0
+RT0 t0_src trim0 10k
+
+* device under test with the pair's gate as load
+XDUT vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
+CTAP tap 0 20f
+ITAP 0 tap dc 0 ac 1
+
+.option method=gear reltol=1e-4
+.control
+save vdd tap vref force force_src xdut.top xdut.s140 @vdd[i]
+
+* read the rail
+op
+let railnow = v(vdd)
+set rail = $&railnow
+
+* sweep codes in both hysteresis states
+foreach state 0 1
+  let level = $state * $rail
+  alter vbad dc = $&level
+  foreach code 0 1 2 3 4 5 6 7
+    let c = $code
+    let level2 = $rail * floor(c / 4)
+    let level1 = $rail * (floor(c / 2) - 2 * floor(c / 4))
+    let level0 = $rail * (c - 2 * floor(c / 2))
+    alter vt2 dc = $&level2
+    alter vt1 dc = $&level1
+    alter vt0 dc = $&level0
+    op
+    let alpha = v(tap) / v(vdd)
+    let trip = v(vref) / alpha
+    if $state = 0
+      echo "alpha_fall_c$code = $&alpha"
+      echo "fall_v_c$code = $&trip"
+      if $code = 4
+        set fall4 = $&trip
+        let current = -@vdd[i]
+        let resistance = (v(vdd) - v(xdut.top)) / current
+        let microamps = 1e6 * current
+        set string_ua = $&microamps
+        set vdd_switch_ohm = $&resistance
+      end
+    else
+      echo "alpha_rise_c$code = $&alpha"
+      echo "rise_v_c$code = $&trip"
+      if $code = 4
+        set rise4 = $&trip
+      end
+    end
+  end
+end
+
+* hysteresis and current at code 4
+let hyst_mv = 1000 * ($rise4 - $fall4)
+echo "hyst_mv = $&hyst_mv"
+echo "string_ua = $string_ua"
+echo "vdd_switch_ohm = $vdd_switch_ohm"
+
+* probe the tap gate at code 4 with BAD low
+alter vbad dc = 0
+alter vt2 dc = $rail
+alter vt1 dc = 0
+alter vt0 dc = 0
+ac lin 1 1 1
+let tg_ron_kohm = 1e-3 * mag(v(tap) - v(xdut.s140))
+echo "tg_ron_kohm = $&tg_ron_kohm"
+
+* force switch in test mode
+alter vtest dc = $rail
+op
+let current = (v(force_src) - v(force)) / 1e3
+let force_ua = 1e6 * current
+let force_switch_ohm = (v(force) - v(xdut.top)) / current
+echo "force_ua = $&force_ua"
+echo "force_switch_ohm = $&force_switch_ohm"
+.endc
+
+.end

@@ -1,0 +1,25 @@
+* Monitor with reference, controls and loads
+
+* reference follows the rail up to vref, through 10k
+Bref vref_source 0 V = min(v(vdd), vref)
+Rref vref_source vref 10k
+
+* control levels follow the rail, through 1k
+Btest test_source 0 V = v(test_level) * v(vdd)
+Rtest test_source test_en 1k
+Btrim2 trim2_source 0 V = trim2 * v(vdd)
+Rtrim2 trim2_source trim2 1k
+Btrim1 trim1_source 0 V = trim1 * v(vdd)
+Rtrim1 trim1_source trim1 1k
+Btrim0 trim0_source 0 V = trim0 * v(vdd)
+Rtrim0 trim0_source trim0 1k
+
+* tester force pin, 10k source
+Rforce force_source force 10k
+
+* rail source impedance
+Rrail rail vdd 1
+
+XDUT vdd 0 vref force test_en trim2 trim1 trim0 nrst tout fujrel_top
+Cnrst nrst 0 1p
+Ctout tout 0 1p
