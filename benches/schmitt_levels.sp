@@ -9,9 +9,10 @@ ROUT2 out2_src out2 100k
 VTEST test_src 0 pwl 0 0 200u 0 201u {vdd}
 RTEST test_src test_en 10k
 
-* device under test with its real loads and a mid-rail level
+* mid-rail reference for the crossings
 VHALF half 0 {vdd / 2}
 
+* device under test with its real loads
 XDUT vdd 0 out2 test_en bad tout fujrel_schmitt
 CBAD bad 0 10f
 CTOUT tout 0 1p
