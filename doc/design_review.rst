@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it. They worked
+concrete cases through it by hand and ran no simulations. A second reading of the
+plan added the last two rows. Each finding below names the fix that the design
+carries and the bench that shows it. The figures of those benches are in the
+README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The injector M3 of the stack is unbounded with OUT1 high, so the stack
+       draws several microamps in one decided state.
+     - serious
+     - A PBIAS source in series bounds M3, and GOOD is the OUT1-low state.
+     - supply bench (idle_ua, bad_ua, test_ua) at every corner
+   * - An unfolded PMOS sense pair cannot lift M3's gate near VDD, so the
+       dc-control loop rails.
+     - serious
+     - The sense amplifier is folded to VDD, and Cf sits at its output.
+     - loop bench, which prints M3's gate, MID, M3's current, the crossover
+       and the phase margin at every corner
+   * - rsil cannot place a zero on the MID pole without millimetres of
+       resistor.
+     - serious
+     - The margin comes from Cf alone, with the crossover at most a quarter of
+       the MID pole. A short rsil stays in series with Cf.
+     - loop bench at every corner, and the Cf sweep (``make cf-sweep``)
+   * - Charge on the delay capacitor survives a fast power cycle or a
+       power-down in test mode.
+     - serious
+     - BIAS_OK holds NRST low and empties the capacitor whatever TEST_EN says.
+     - cycle bench (both ramps), testdown bench (test mode held through the
+       collapse)
+   * - The noise and loop benches have no defined operating point at the trip,
+       because the hysteresis loop makes it bistable.
+     - serious
+     - The bench holds the hysteresis input at GOOD and finds the balance with
+       a DC sweep of the rail in 10 uV steps. It fails when OUT2 never
+       crosses mid-rail.
+     - noise and loop benches
+   * - Gain peaking of the rail-to-OUT2 response inside 10 Hz to 1 MHz counts
+       as noise.
+     - serious
+     - The pole at OUT1 is placed so that the pair has rolled off by more than
+       the stack's boost before the loop's crossover.
+     - noise bench (gain_peak_db)
+   * - Leaving test mode with FORCE below the trip resets the chip.
+     - minor
+     - The tester procedure returns FORCE to 1.2 V and waits for TOUT = 1
+       before the exit key. The logic is not built yet.
+     - tester procedure run with the logic (not built yet)
+   * - Blank fuses select code 0, whose rising trip comes near the tester's
+       1.2 V supply.
+     - minor
+     - TRIM = TRIM_FUSE xor 100 in the logic. The logic is not built yet, so
+       the benches drive TRIM = 100.
+     - logic bench (not built yet)
+   * - A starved threshold inverter sets the delay threshold at its own gate
+       voltage, and the delay falls to about 14 us.
+     - minor
+     - The threshold inverter is a plain CMOS inverter whose threshold tracks
+       VDD/2.
+     - cycle and slowramp benches at every corner
+   * - Three mux gates in series put up to 0.9 Mohm in series with the pair's
+       gate.
+     - minor
+     - A 3-to-8 decoder and one transmission gate a tap.
+     - noise bench at slow_cold
+   * - The resistor mismatch library puts every resistor one sigma high, which
+       shifts a ratio of unequal units.
+     - minor
+     - The divider is built from equal rhigh units.
+     - trip bench over ten mismatch samples
+   * - FORCE carries the divider current, so a 10 kohm tester source drops
+       4.5 mV.
+     - minor
+     - The tester senses the pin.
+     - tester bench, which reads the pin
+   * - A plain load gives the stack a boost of only about 4.
+     - minor
+     - The stack's AC response with the loop closed and with M3's gate held is
+       run and recorded, and the load is chosen from it.
+     - ``make stack-ac``
+   * - Between about 0.45 and 0.6 V the stack cannot read BAD while the bias
+       still runs, so a deep brown-out gives no reset.
+     - serious
+     - BIAS_OK also needs a replica of the stack's input branch, gate at VDD,
+       to sink twice the stack's load current.
+     - brownout bench (rail held at 1.0 to 0.4 V, entered from the full rail)
+       at every corner
+   * - The release delay comes near 80 us at slow_cold with a 1.32 V rail.
+     - serious
+     - The delay capacitor is sized for the slow and cold corner at 1.32 V.
+     - cycle bench at 1.2 and 1.32 V at every corner (row release_rail_span)
