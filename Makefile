@@ -37,6 +37,6 @@ clean:
 
 # Block benches at one corner, outside CI
 CORNER ?= tt
-BLOCK_BENCHES := divider_taps divider_ramp schmitt_levels schmitt_powerup
+BLOCK_BENCHES := divider_taps divider_ramp schmitt_levels schmitt_powerup bias_start delay_release bias_steps
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; done

@@ -17,28 +17,57 @@ Vrail rail 0 PWL(0 0 10u {vdd} 150u {vdd}
 + 1161u 0.5 1221u 0.5 1222u {vdd} 1362u {vdd}
 + 1363u 0.4 1423u 0.4 1424u {vdd} 1440u {vdd})
 
-.tran 20n 1440u 0 100n
-.meas tran nrst_1p0 max par('v(nrst) / v(vdd)') from=161u to=211u
-.meas tran nrst_0p9 max par('v(nrst) / v(vdd)') from=363u to=413u
-.meas tran nrst_0p8 max par('v(nrst) / v(vdd)') from=565u to=615u
-.meas tran nrst_0p7 max par('v(nrst) / v(vdd)') from=767u to=817u
-.meas tran nrst_0p6 max par('v(nrst) / v(vdd)') from=969u to=1019u
-.meas tran nrst_0p5 max par('v(nrst) / v(vdd)') from=1171u to=1221u
-.meas tran nrst_0p4 max par('v(nrst) / v(vdd)') from=1373u to=1423u
 
 .control
 save v(vdd) v(nrst)
-run
-let peaks = vector(7)
-let peaks[0] = nrst_1p0
-let peaks[1] = nrst_0p9
-let peaks[2] = nrst_0p8
-let peaks[3] = nrst_0p7
-let peaks[4] = nrst_0p6
-let peaks[5] = nrst_0p5
-let peaks[6] = nrst_0p4
-let errors = sum(peaks gt 0.1)
-let worst = 100 * maximum(peaks)
+tran 20n 1440u 0 100n
+
+* peak of NRST at each level, as a share of that level
+let errors = 0
+let worst = 0
+meas tran nrst_1p0 max v(nrst) from=161u to=211u
+let share = nrst_1p0 / 1.0
+let errors = errors + (share gt 0.1)
+if share > worst
+  let worst = share
+end
+meas tran nrst_0p9 max v(nrst) from=363u to=413u
+let share = nrst_0p9 / 0.9
+let errors = errors + (share gt 0.1)
+if share > worst
+  let worst = share
+end
+meas tran nrst_0p8 max v(nrst) from=565u to=615u
+let share = nrst_0p8 / 0.8
+let errors = errors + (share gt 0.1)
+if share > worst
+  let worst = share
+end
+meas tran nrst_0p7 max v(nrst) from=767u to=817u
+let share = nrst_0p7 / 0.7
+let errors = errors + (share gt 0.1)
+if share > worst
+  let worst = share
+end
+meas tran nrst_0p6 max v(nrst) from=969u to=1019u
+let share = nrst_0p6 / 0.6
+let errors = errors + (share gt 0.1)
+if share > worst
+  let worst = share
+end
+meas tran nrst_0p5 max v(nrst) from=1171u to=1221u
+let share = nrst_0p5 / 0.5
+let errors = errors + (share gt 0.1)
+if share > worst
+  let worst = share
+end
+meas tran nrst_0p4 max v(nrst) from=1373u to=1423u
+let share = nrst_0p4 / 0.4
+let errors = errors + (share gt 0.1)
+if share > worst
+  let worst = share
+end
+let worst = 100 * worst
 echo "errors = $&errors"
 echo "nrst_peak_pct = $&worst"
 .endc

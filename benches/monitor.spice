@@ -17,8 +17,9 @@ Rtrim0 trim0_source trim0 1k
 * tester force pin, 10k source
 Rforce force_source force 10k
 
-* rail source impedance
+* rail source impedance and decoupling
 Rrail rail vdd 1
+Crail vdd 0 100p
 
 XDUT vdd 0 vref force test_en trim2 trim1 trim0 nrst tout fujrel_top
 Cnrst nrst 0 1p

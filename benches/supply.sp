@@ -10,15 +10,13 @@ Vrail rail 0 PWL(0 0 10u {vdd} 150u {vdd} 151u 1.0 250u 1.0 251u {vdd})
 Vtest test_level 0 PWL(0 0 260u 0 261u 1)
 Vforce force_source 0 PWL(0 0 260u {vdd} 300u {vdd} 301u 1.0)
 
-.tran 20n 400u 0 100n
-.meas tran idle avg i(Vrail) from=140u to=150u
-.meas tran held avg i(Vrail) from=240u to=250u
-.meas tran tested avg i(Vrail) from=390u to=400u
-.meas tran forced avg i(Vforce) from=390u to=400u
-
 .control
 save i(Vrail) i(Vforce)
-run
+tran 20n 400u 0 100n
+meas tran idle avg i(Vrail) from=140u to=150u
+meas tran held avg i(Vrail) from=240u to=250u
+meas tran tested avg i(Vrail) from=390u to=400u
+meas tran forced avg i(Vforce) from=390u to=400u
 let idle_ua = -1e6 * idle
 let bad_ua = -1e6 * held
 let test_ua = -1e6 * tested

@@ -10,18 +10,17 @@ Vtest test_level 0 1
 Vforce force_source 0 PWL(0 0 10u {vdd} 320u {vdd} 321u 0 331u 0 341u {vdd})
 Vrail rail 0 PWL(0 0 10u {vdd} 320u {vdd} 321u 0 331u 0 341u {vdd} 360u {vdd})
 
-.tran 20n 360u 0 100n
-.meas tran released find v(nrst) at=310u
-.meas tran charged find v(xdut.xdelay.cap) at=310u
-.meas tran ramp_half when v(vdd)=0.6 rise=2
-.meas tran cap_left find v(xdut.xdelay.cap) at=ramp_half
-.meas tran ramp_low when v(vdd)=0.4 rise=2
-.meas tran nrst_peak max par('v(nrst) / v(vdd)') from=ramp_low to=350u
-
 .control
 save v(vdd) v(nrst) v(xdut.xdelay.cap)
-run
-let released_pct = 100 * released / v(vdd)[length(v(vdd)) - 1]
+tran 20n 360u 0 100n
+meas tran released find v(nrst) at=310u
+meas tran rail_then find v(vdd) at=310u
+meas tran ramp_half when v(vdd)=0.6 rise=2
+meas tran cap_left find v(xdut.xdelay.cap) at=$&ramp_half
+meas tran ramp_low when v(vdd)=0.4 rise=2
+let share = v(nrst) / (v(vdd) + 1e-6)
+meas tran nrst_peak max share from=$&ramp_low to=350u
+let released_pct = 100 * released / rail_then
 let cap_mv = 1e3 * cap_left
 let nrst_peak_pct = 100 * nrst_peak
 echo "released_pct = $&released_pct"

@@ -14,15 +14,13 @@ Vforce force_source 0 PWL(0 0 10u {tester} 30u {tester} 40u 1.15 520u 1.03 530u 
 Vrail rail 0 PWL(0 0 10u {tester} 660u {tester} 670u 1.15 1150u 1.03)
 Bhalf half 0 V = v(vdd) / 2
 
-.tran 20n 1160u 0 100n
-.meas tran force_decision when v(tout)=v(half) fall=1 td=30u
-.meas tran force_trip find v(force) at=force_decision
-.meas tran rail_decision when v(xdut.bad)=v(half) rise=1 td=660u
-.meas tran rail_trip find v(vdd) at=rail_decision
-
 .control
 save v(vdd) v(force) v(tout) v(half) v(xdut.bad)
-run
+tran 20n 1160u 0 100n
+meas tran force_decision when v(tout)=v(half) fall=1 td=30u
+meas tran force_trip find v(force) at=$&force_decision
+meas tran rail_decision when v(xdut.bad)=v(half) rise=1 td=660u
+meas tran rail_trip find v(vdd) at=$&rail_decision
 let error = 1e3 * (force_trip - rail_trip)
 echo "error_mv = $&error"
 .endc

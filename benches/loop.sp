@@ -1,0 +1,81 @@
+Fujrel dc-control loop gain at the falling trip
+.include ../circuits/fujrel_stack.spice
+
+* rail
+Vrail vdd 0 {vdd}
+
+* reference through 10k
+Vref vref_source 0 {vref}
+Rref vref_source vref 10k
+
+* controls: test mode off, mid code 4, hysteresis held at GOOD
+Rtest test_en 0 10k
+Rtrim2 vdd trim2 10k
+Rtrim1 trim1 0 10k
+Rtrim0 trim0 0 10k
+Rbad bad 0 10k
+Rforce force 0 10k
+
+XDIV vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
+XBIAS vdd 0 nbias pbias bias_ok fujrel_bias
+XPAIR vdd 0 tap vref nbias out1 fujrel_pair
+
+* stack halves, loop broken at M3's gate
+XGAIN vdd 0 out1 pbias gate3 mid out2 fujrel_stack_gain
+XLOOP vdd 0 mid pbias gate3_return fujrel_stack_loop
+Lbreak gate3_return gate3 1e9
+Cinject gate3 inject 1
+Vinject inject 0 dc 0 ac 1
+
+* Schmitt as the OUT2 load, its BAD output left open
+XSCHMITT vdd 0 out2 test_en schmitt_bad tout fujrel_schmitt
+Cschmitt_bad schmitt_bad 0 10f
+Ctout tout 0 1p
+
+.option method=gear reltol=1e-4
+
+.control
+save vdd out2 mid gate3
+
+* find the crossing coarsely, up to the corner's rail
+op
+let top = v(vdd)
+let bottom = top - 0.3
+dc Vrail $&bottom $&top 1m
+let margin = v(out2) - 0.5 * v(vdd)
+meas dc rail_coarse when margin=0 cross=1
+let low = rail_coarse - 2m
+let high = rail_coarse + 2m
+
+* refine in 10 uV steps
+dc Vrail $&low $&high 10u
+let margin = v(out2) - 0.5 * v(vdd)
+meas dc rail_balance when margin=0 cross=1
+echo "rail_v = $&rail_balance"
+
+* operating point at the balance
+alter Vrail dc = $&rail_balance
+op
+let out2_v = v(out2)
+let mid_v = v(mid)
+let gate3_v = v(gate3)
+let m3_na = 1e9 * abs(@n.xgain.xm3.nsg13_lv_pmos[ids])
+echo "out2_v = $&out2_v"
+echo "mid_v = $&mid_v"
+echo "gate3_v = $&gate3_v"
+echo "m3_na = $&m3_na"
+
+* loop gain from the injection at M3's gate
+save gate3 gate3_return
+ac dec 20 1 100meg
+let loop_gain = -v(gate3_return) / v(gate3)
+let loop_db = db(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac low_db find loop_db at=1
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac crossover_phase find loop_phase at=crossover_hz
+let pm_deg = 180 + crossover_phase
+echo "pm_deg = $&pm_deg"
+print loop_db loop_phase > loop_table.txt
+.endc
+.end

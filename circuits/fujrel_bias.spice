@@ -1,0 +1,107 @@
+* Fujrel beta-multiplier bias
+
+.subckt fujrel_bias VDD VSS NBIAS PBIAS BIAS_OK
+
+* PMOS mirror
+XMP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ; the PBIAS unit, 4u long for matching
+XMP2 NC PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ; the PBIAS unit, 4u long for matching
+
+* NMOS pair, 1 to 4 in weak inversion
+XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=1u l=4u ; the NBIAS unit
+XMN2A X NBIAS RS VSS sg13_lv_nmos w=1u l=4u ; four units set about 100 nA over 469k
+XMN2B X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
+XMN2C X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
+XMN2D X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
+
+* cascodes
+* The l=4u NMOS lose about 20 % of current per 0.4 V of drain voltage, so the pair is cascoded to hold its drains equal.
+XMC1 NC NC NBIAS VSS sg13_lv_nmos w=4u l=1u ; wide, to keep the start-up rail low
+XMC2 PBIAS NC X VSS sg13_lv_nmos w=4u l=1u ; matches XMC1
+
+* rppd resistor, 18 equal units of about 100 squares
+XR1 RS R1 VSS rppd w=0.5u l=51u ; rppd for its low spread and temperature drift
+XR2 R1 R2 VSS rppd w=0.5u l=51u
+XR3 R2 R3 VSS rppd w=0.5u l=51u
+XR4 R3 R4 VSS rppd w=0.5u l=51u
+XR5 R4 R5 VSS rppd w=0.5u l=51u
+XR6 R5 R6 VSS rppd w=0.5u l=51u
+XR7 R6 R7 VSS rppd w=0.5u l=51u
+XR8 R7 R8 VSS rppd w=0.5u l=51u
+XR9 R8 R9 VSS rppd w=0.5u l=51u
+XR10 R9 R10 VSS rppd w=0.5u l=51u
+XR11 R10 R11 VSS rppd w=0.5u l=51u
+XR12 R11 R12 VSS rppd w=0.5u l=51u
+XR13 R12 R13 VSS rppd w=0.5u l=51u
+XR14 R13 R14 VSS rppd w=0.5u l=51u
+XR15 R14 R15 VSS rppd w=0.5u l=51u
+XR16 R15 R16 VSS rppd w=0.5u l=51u
+XR17 R16 R17 VSS rppd w=0.5u l=51u
+XR18 R17 VSS VSS rppd w=0.5u l=51u
+
+* start-up injector
+* It lifts the cascode gate until the loop raises LIVE, then it sits with its gate at VDD and carries nothing.
+XMST NC LIVE VDD VDD sg13_lv_pmos w=0.15u l=4u ; long, to limit the kick at a high rail
+
+* loop running, against a leaker
+XMA1 ALIVE PBIAS AS1 VDD sg13_lv_pmos w=2u l=4u ; two series units, about 50 nA
+XMA2 AS1 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
+XMLK ALIVE VSS VSS VSS sg13_lv_nmos w=1u l=1u ; gate at VSS, outleaks the PMOS in the dead state
+
+* stack replica at half width, against three quarters of I1
+* The stack's M1 carries I1 and the injector's unit while BAD, so the replica asks for 1.5 x I1 at full width.
+XMRA1 REPLICA PBIAS RPA1 VDD sg13_lv_pmos w=2u l=4u ; three chains of four series units, 3/4 of I1
+XMRA2 RPA1 PBIAS RPA2 VDD sg13_lv_pmos w=2u l=4u
+XMRA3 RPA2 PBIAS RPA3 VDD sg13_lv_pmos w=2u l=4u
+XMRA4 RPA3 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
+XMRB1 REPLICA PBIAS RPB1 VDD sg13_lv_pmos w=2u l=4u
+XMRB2 RPB1 PBIAS RPB2 VDD sg13_lv_pmos w=2u l=4u
+XMRB3 RPB2 PBIAS RPB3 VDD sg13_lv_pmos w=2u l=4u
+XMRB4 RPB3 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
+XMRC1 REPLICA PBIAS RPC1 VDD sg13_lv_pmos w=2u l=4u
+XMRC2 RPC1 PBIAS RPC2 VDD sg13_lv_pmos w=2u l=4u
+XMRC3 RPC2 PBIAS RPC3 VDD sg13_lv_pmos w=2u l=4u
+XMRC4 RPC3 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
+XMR2 REPLICA VDD RN1 VSS sg13_lv_nmos w=2u l=8u ; stack M2 at half width
+XMR1 RN1 VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ; stack M1 at half width, one device to keep its channel fast
+
+* read REPLICA against VDD
+* REPLICA settles a few hundred millivolts above VSS once the replica wins, so a PMOS reads it from VDD.
+XMS1 STRONG REPLICA VDD VDD sg13_lv_pmos w=0.15u l=4u ; weak, so a starved bias at a low rail reads as weak
+XMS2 STRONG NBIAS SS1 VSS sg13_lv_nmos w=1u l=4u ; four series units, about 25 nA
+XMS3 SS1 NBIAS SS2 VSS sg13_lv_nmos w=1u l=4u
+XMS4 SS2 NBIAS SS3 VSS sg13_lv_nmos w=1u l=4u
+XMS5 SS3 NBIAS VSS VSS sg13_lv_nmos w=1u l=4u
+
+* square ALIVE
+XMI1N DEAD ALIVE VSS VSS sg13_lv_nmos w=0.15u l=1u ; long, low crowbar on a slow input
+XMI1P DEAD ALIVE VDD VDD sg13_lv_pmos w=0.3u l=1u
+XMI2N LIVE DEAD VSS VSS sg13_lv_nmos w=0.15u l=4u ; slow, with XCL it hands the start-up over over about a microsecond
+XMI2P LIVE DEAD VDD VDD sg13_lv_pmos w=0.3u l=4u
+XCL LIVE VSS cap_cmim w=5u l=5u ; 37 fF
+
+* combine
+XMG1N OK_N LIVE GX VSS sg13_lv_nmos w=0.3u l=0.5u
+XMG2N GX STRONG VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMG1P OK_N LIVE VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMG2P OK_N STRONG VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMI3N BIAS_OK OK_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMI3P BIAS_OK OK_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* estimated wire loads
+Cw_NBIAS NBIAS VSS 5f
+Cw_PBIAS PBIAS VSS 5f
+Cw_NC NC VSS 2f
+Cw_X X VSS 2f
+Cw_RS RS VSS 3f
+Cw_ALIVE ALIVE VSS 2f
+Cw_AS1 AS1 VSS 1f
+Cw_REPLICA REPLICA VSS 2f
+Cw_RN1 RN1 VSS 1f
+Cw_DEAD DEAD VSS 1f
+Cw_LIVE LIVE VSS 2f
+Cw_STRONG STRONG VSS 1f
+Cw_GX GX VSS 1f
+Cw_OK_N OK_N VSS 1f
+Cw_BIAS_OK BIAS_OK VSS 3f
+
+.ends fujrel_bias
