@@ -65,54 +65,47 @@ def _half(record):
 
 
 def assert_times(record, schedule):
-    """Delay from the start of each drop to the fall of NRST through half the rail."""
+    """Delay from the start of the first drop to the fall of NRST through half the rail, or None."""
     found = []
     for start, _ in schedule.steps[:1]:
         fall = crossing(record["time"], record["nrst"], _half(record), rising=False, after=start)
-        if fall is None:
-            raise RecordError(f"NRST never falls after the drop at {start / US:g} us")
-        found.append(fall - start)
+        found.append(fall - start if fall is not None else None)
     return found
 
 
 def releases(record, schedule, supply):
-    """For each ramp: the rising decision (BAD falling), the release, and the peak of NRST before it."""
+    """For each ramp: the rising decision (BAD falling), the release, and the peak of NRST before it.
+
+    A ramp without a decision or a release gives None in their place, so that the other ramps are still measured.
+    """
     time, half = record["time"], _half(record)
     found = []
     for ramp in schedule.ramps:
         armed = ramp.time_at(min(0.9, ramp.low + 0.5 * (supply - ramp.low)), supply) if ramp.low < 0.9 else ramp.start
         decision = crossing(time, record["bad"], half, rising=False, after=armed)
-        if decision is None:
-            raise RecordError(f"BAD never falls after the ramp at {ramp.start / US:g} us")
-        release = crossing(time, record["nrst"], half, rising=True, after=decision)
-        if release is None:
-            raise RecordError(f"NRST never rises after the ramp at {ramp.start / US:g} us")
+        release = decision and crossing(time, record["nrst"], half, rising=True, after=decision)
         peak = None
         if ramp.low < LOW_FROM:
             since = ramp.time_at(LOW_FROM, supply)
-            until = decision + RELEASE_MIN
+            until = (decision or schedule.end) + RELEASE_MIN
             share = [100 * level / rail for when, level, rail in zip(time, record["nrst"], record["rail"]) if since <= when <= until]
             if not share:
                 raise RecordError(f"no samples between {since / US:g} and {until / US:g} us")
             peak = max(share)
-        found.append((decision, release - decision, peak))
+        found.append((decision, release - decision if release else None, peak))
     return found
 
 
 def bias_starts(record, schedule, supply):
-    """Rail at which the bias current first reaches 90 % of its settled value, for each ramp from 0 V."""
+    """Rail at which the bias current first reaches 90 % of its settled value, for each ramp from 0 V, or None."""
     time = record["time"]
     found = []
     for ramp, settle in zip(schedule.ramps, schedule.settle):
         if settle is None:
             continue
         settled = value_at(time, record["bias"], settle)
-        if settled <= 0:
-            raise RecordError(f"the bias has not started by {settle / US:g} us")
-        when = crossing(time, record["bias"], 0.9 * settled, rising=True, after=ramp.start)
-        if when is None or when > settle:
-            raise RecordError(f"the bias never reaches 90 % after the ramp at {ramp.start / US:g} us")
-        found.append(value_at(time, record["rail"], when))
+        when = crossing(time, record["bias"], 0.9 * settled, rising=True, after=ramp.start) if settled > 0 else None
+        found.append(value_at(time, record["rail"], when) if when is not None and when <= settle else None)
     return found
 
 
@@ -142,10 +135,11 @@ def main(arguments):
     try:
         record = read(arguments[1], NAMES, schedule.end)
         print(f"cycle: {len(record['time'])} samples read, supply {supply:g} V")
-        figures = [("assert_us", value / US) for value in assert_times(record, schedule)]
-        for decision, delay, peak in releases(record, schedule, supply):
-            print(f"cycle: rising decision at {decision / US:.3f} us")
-            figures.append(("release_us", delay / US))
+        figures = [("assert_us", value / US if value is not None else None) for value in assert_times(record, schedule)]
+        for ramp, (decision, delay, peak) in zip(schedule.ramps, releases(record, schedule, supply)):
+            if decision is None or delay is None:
+                print(f"cycle: no {'release' if decision else 'rising decision'} after the ramp at {ramp.start / US:g} us")
+            figures.append(("release_us", delay / US if delay is not None else None))
             if peak is not None:
                 figures.append(("nrst_peak_pct", peak))
         figures += [("bias_start_v", volts) for volts in bias_starts(record, schedule, supply)]
@@ -154,8 +148,9 @@ def main(arguments):
     except RecordError as error:
         print(f"cycle: {error}", file=sys.stderr)
         return 1
+    # A figure that could not be found is printed as nan, so that its row fails rather than loses a value
     for name, value in figures:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if value is not None else f"{name} = nan")
     return 0
 
 

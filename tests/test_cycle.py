@@ -60,3 +60,13 @@ def test_command_needs_the_supply(monkeypatch):
 def test_command_fails_on_missing_record(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     assert cycle.main(["cycle", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_dead_second_ramp_is_printed_as_nan_and_counted(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    assert cycle.main(["cycle", str(CASES / "cycle_dead_second_ramp.txt")]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [line for line in printed if line.startswith("release_us")][-1] == "release_us = nan"
+    assert [line for line in printed if line.startswith("bias_start_v")][-1] == "bias_start_v = nan"
+    errors = int(next(line for line in printed if line.startswith("errors")).split("=")[1])
+    assert errors > 50

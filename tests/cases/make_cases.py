@@ -85,7 +85,7 @@ def main():
     write("garbled.txt", time, rail, known, garble=300)
 
 
-def cycle_record(name, release=40e-6, glitches=(), supply=1.2):
+def cycle_record(name, release=40e-6, glitches=(), supply=1.2, dead_after=None):
     """A monitor that asserts 2 us after each drop and releases a fixed time after its rising decision."""
     sample = 0.5e-6
     corners = [(0, 0), (10e-6, supply), (150e-6, supply), (151e-6, 1.0), (200e-6, 1.0), (201e-6, supply),
@@ -102,7 +102,7 @@ def cycle_record(name, release=40e-6, glitches=(), supply=1.2):
     bad, nrst, bias = [], [], []
     state, since_good, asserted_at = True, None, None
     for t, volts in zip(time, rail):
-        if state and volts > 1.125:
+        if state and volts > 1.125 and (dead_after is None or t < dead_after):
             state, since_good = False, t
         elif not state and volts < 1.080:
             state, asserted_at = True, t
@@ -113,7 +113,8 @@ def cycle_record(name, release=40e-6, glitches=(), supply=1.2):
             if start <= t < stop:
                 level = max(level, height * volts)
         nrst.append(level)
-        bias.append(0.1 * min(1.0, max(0.0, (volts - 0.5) / 0.2)))
+        alive = dead_after is None or t < dead_after
+        bias.append(0.1 * min(1.0, max(0.0, (volts - 0.5) / 0.2)) if alive else 0.0)
     lines = [f"{t:.9e} {r:.9e} {n:.9e} {b:.9e} {i:.9e}" for t, r, n, b, i in zip(time, rail, nrst, bad, bias)]
     (HERE / name).write_text(NOTICE + "time v(vdd) v(nrst) v(bad) v(rs)\n" + "\n".join(lines) + "\n")
     print(f"wrote {name}")
@@ -124,6 +125,7 @@ def cycle_cases():
     cycle_record("cycle_early.txt", release=10e-6)
     cycle_record("cycle_glitch_small_first.txt", glitches=[(5e-6, 6e-6, 0.05), (12e-6, 13e-6, 0.3)])
     cycle_record("cycle_glitch_large_first.txt", glitches=[(5e-6, 6e-6, 0.3), (12e-6, 13e-6, 0.05)])
+    cycle_record("cycle_dead_second_ramp.txt", dead_after=325e-6)
     lines = (HERE / "cycle_known.txt").read_text().splitlines(keepends=True)
     (HERE / "cycle_truncated.txt").write_text("".join(lines[:600]))
     print("wrote cycle_truncated.txt")
