@@ -1,7 +1,8 @@
 * Monitor with reference, controls and loads
 
 * reference follows the rail up to vref, through 10k
-Bref vref_source 0 V = min(v(vdd), vref)
+* A smooth minimum, because the kink of min() stalls the time step where the rail crosses vref.
+Bref vref_source 0 V = v(vdd) - 0.01 * ln(1 + exp((v(vdd) - vref) / 0.01))
 Rref vref_source vref 10k
 
 * control levels follow the rail, through 1k
@@ -19,7 +20,7 @@ Rforce force_source force 10k
 
 * rail source impedance and decoupling
 Rrail rail vdd 1
-Crail vdd 0 100p
+Crail vdd 0 1n
 
 XDUT vdd 0 vref force test_en trim2 trim1 trim0 nrst tout fujrel_top
 Cnrst nrst 0 1p
