@@ -32,6 +32,13 @@ tables: $(STAMP)
 	$(PYTHON) scripts/gmid_tables.py
 	$(PYTHON) scripts/delay_tables.py
 
+# Stack AC response, loop closed and M3's gate held, and the phase margin over Cf
+stack-ac: $(STAMP)
+	signoff sim benches/blocks.toml stack_ac --corner $(CORNER)
+
+cf-sweep: $(STAMP)
+	$(PYTHON) scripts/cf_sweep.py
+
 clean:
 	rm -rf build
 

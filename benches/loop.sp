@@ -1,14 +1,14 @@
 Fujrel dc-control loop gain at the falling trip
 .include ../circuits/fujrel_stack.spice
 
-* rail
+* drive the rail
 Vrail vdd 0 {vdd}
 
-* reference through 10k
+* feed the reference through 10k
 Vref vref_source 0 {vref}
 Rref vref_source vref 10k
 
-* controls: test mode off, mid code 4, hysteresis held at GOOD
+* hold test mode off, mid code 4 and the hysteresis at GOOD
 Rtest test_en 0 10k
 Rtrim2 vdd trim2 10k
 Rtrim1 trim1 0 10k
@@ -16,28 +16,31 @@ Rtrim0 trim0 0 10k
 Rbad bad 0 10k
 Rforce force 0 10k
 
+* build the chain up to OUT1
 XDIV vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
 XBIAS vdd 0 nbias pbias bias_ok fujrel_bias
 XPAIR vdd 0 tap vref nbias out1 fujrel_pair
 
-* stack halves, loop broken at M3's gate
+* break the loop at M3's gate, closed at DC only
 XGAIN vdd 0 out1 pbias gate3 mid out2 fujrel_stack_gain
 XLOOP vdd 0 mid pbias gate3_return fujrel_stack_loop
 Lbreak gate3_return gate3 1e9
 Cinject gate3 inject 1
 Vinject inject 0 dc 0 ac 1
 
-* Schmitt as the OUT2 load, its BAD output left open
+* load OUT2 with the Schmitt, its BAD output left open
 XSCHMITT vdd 0 out2 test_en schmitt_bad tout fujrel_schmitt
 Cschmitt_bad schmitt_bad 0 10f
 Ctout tout 0 1p
 
-.option method=gear reltol=1e-4
+* Tighten the tolerance, because at 60 dB of gain the default leaves OUT2 off by tenths of a volt.
+.option method=gear reltol=1e-6
 
 .control
 save vdd out2 mid gate3
 
 * find the crossing coarsely, up to the corner's rail
+* A rail that never crosses leaves rail_coarse unset, and the next sweep fails.
 op
 let top = v(vdd)
 let bottom = top - 0.3
@@ -53,7 +56,7 @@ let margin = v(out2) - 0.5 * v(vdd)
 meas dc rail_balance when margin=0 cross=1
 echo "rail_v = $&rail_balance"
 
-* operating point at the balance
+* settle at the balance
 alter Vrail dc = $&rail_balance
 op
 let out2_v = v(out2)
@@ -65,8 +68,8 @@ echo "mid_v = $&mid_v"
 echo "gate3_v = $&gate3_v"
 echo "m3_na = $&m3_na"
 
-* loop gain from the injection at M3's gate
-save gate3 gate3_return
+* measure the loop gain from the injection
+save gate3 gate3_return mid
 ac dec 20 1 100meg
 let loop_gain = -v(gate3_return) / v(gate3)
 let loop_db = db(loop_gain)
@@ -76,6 +79,10 @@ meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossover_phase find loop_phase at=crossover_hz
 let pm_deg = 180 + crossover_phase
 echo "pm_deg = $&pm_deg"
-print loop_db loop_phase > loop_table.txt
+
+* find the MID pole, where the path from M3's gate to MID lags by 45 degrees
+* Take the phase, not the magnitude, because the OUT2 pole and its zero make a shallow step far below it.
+let plant_lag = 180 - 180 / pi * cph(v(mid) / v(gate3))
+meas ac mid_pole_hz when plant_lag=45 rise=1
 .endc
 .end

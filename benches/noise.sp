@@ -1,14 +1,14 @@
 Fujrel trip-point noise referred to the rail
 .include ../circuits/fujrel_core.spice
 
-* rail, the noise and gain input
+* drive the rail, the noise and gain input
 Vrail vdd 0 dc {vdd} ac 1
 
-* reference through 10k
+* feed the reference through 10k
 Vref vref_source 0 {vref}
 Rref vref_source vref 10k
 
-* controls: test mode off, mid code 4, hysteresis held at GOOD
+* hold test mode off, mid code 4 and the hysteresis at GOOD
 Rtest test_en 0 10k
 Rtrim2 vdd trim2 10k
 Rtrim1 trim1 0 10k
@@ -19,17 +19,19 @@ Rforce force 0 10k
 XDIV vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
 XCORE vdd 0 tap vref out2 nbias pbias bias_ok fujrel_core
 
-* Schmitt as the OUT2 load, its BAD output left open
+* load OUT2 with the Schmitt, its BAD output left open
 XSCHMITT vdd 0 out2 test_en schmitt_bad tout fujrel_schmitt
 Cschmitt_bad schmitt_bad 0 10f
 Ctout tout 0 1p
 
-.option method=gear reltol=1e-4
+* Tighten the tolerance, because at 60 dB of gain the default leaves OUT2 off by tenths of a volt.
+.option method=gear reltol=1e-6
 
 .control
 save vdd out2 tap xcore.xstack.gate3 xcore.xstack.mid
 
 * find the crossing coarsely, up to the corner's rail
+* A rail that never crosses leaves rail_coarse unset, and the next sweep fails.
 op
 let top = v(vdd)
 let bottom = top - 0.3
@@ -46,7 +48,7 @@ let margin = v(out2) - 0.5 * v(vdd)
 meas dc rail_balance when margin=0 cross=1
 echo "rail_v = $&rail_balance"
 
-* operating point at the balance
+* settle at the balance
 alter Vrail dc = $&rail_balance
 op
 let out2_v = v(out2)
@@ -56,7 +58,7 @@ echo "out2_v = $&out2_v"
 echo "gate3_v = $&gate3_v"
 echo "mid_v = $&mid_v"
 
-* rail-to-OUT2 gain
+* measure the rail-to-OUT2 gain
 ac dec 20 10 1meg
 let gain_db = vdb(out2)
 meas ac dc_gain_db find gain_db at=10
@@ -65,14 +67,14 @@ let gain_peak_db = gain_max_db - dc_gain_db
 echo "gain_peak_db = $&gain_peak_db"
 set low_gain_db = $&dc_gain_db
 
-* OUT2 noise over 10 Hz to 1 MHz
+* integrate the OUT2 noise over 10 Hz to 1 MHz
 * Lift the node list first, because a noise run under it saves nothing and fails.
 save all
 noise v(out2) Vrail dec 20 10 1meg
 let rail_uv = 1e6 * onoise_total / 10^($low_gain_db / 20)
 echo "rail_uv = $&rail_uv"
 
-* tap noise density as a check on the divider
+* check the divider's noise at the tap
 noise v(tap) Vrail dec 10 1k 1k
 let tap_nv_rthz = 1e9 * onoise_spectrum
 echo "tap_nv_rthz = $&tap_nv_rthz"

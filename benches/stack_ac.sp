@@ -1,22 +1,22 @@
 Fujrel stacked stage gain with the loop closed and held
 .include ../circuits/fujrel_stack.spice
 
-* rail at the falling trip, fixed on purpose
+* hold the rail at the falling trip, fixed on purpose
 Vrail vdd 0 {1.08 + 0}
 Rtest test_en 0 10k
 XBIAS vdd 0 nbias pbias bias_ok fujrel_bias
 
-* OUT1 drive through 10k
+* drive OUT1 through 10k
 Vdrive drive 0 dc 0.55 ac 1
 Rdrive drive out1 10k
 
-* stack with its loop closed
+* close the loop in one copy
 XCLOSED vdd 0 out1 nbias pbias out2 fujrel_stack
 XSCHMITT1 vdd 0 out2 test_en bad1 tout1 fujrel_schmitt
 Cbad1 bad1 0 10f
 Ctout1 tout1 0 1p
 
-* stack with M3's gate held by a large capacitor, closed at DC only
+* hold M3's gate in the other, closed at DC only
 XGAIN vdd 0 out1 pbias gate3 mid out2_held fujrel_stack_gain
 XLOOP vdd 0 mid pbias gate3_loop fujrel_stack_loop
 Lhold gate3_loop gate3 1e9
@@ -33,18 +33,18 @@ save out1 out2 out2_held mid
 * find the stack threshold, coarse then in 10 uV steps
 dc Vdrive 0.3 0.9 1m
 let margin = v(out2) - 0.54
-meas dc out1_coarse when margin=0 cross=1
+meas dc out1_coarse when margin=0 cross=LAST
 let low = out1_coarse - 2m
 let high = out1_coarse + 2m
 dc Vdrive $&low $&high 10u
 let margin = v(out2) - 0.54
-meas dc threshold_v when margin=0 cross=1
+meas dc threshold_v when margin=0 cross=LAST
 alter Vdrive dc = $&threshold_v
 op
 echo "mid_v = $&v(mid)"
 echo "out2_held_v = $&v(out2_held)"
 
-* gain from OUT1 with the loop closed and held
+* compare the gains from OUT1
 ac dec 20 1 10meg
 let closed_db = vdb(out2) - vdb(out1)
 let held_db = vdb(out2_held) - vdb(out1)

@@ -1,4 +1,6 @@
 * Fujrel comparator core
+.include fujrel_pair.spice
+.include fujrel_stack.spice
 
 .subckt fujrel_core VDD VSS TAP VREF OUT2 NBIAS PBIAS BIAS_OK
 XPAIR VDD VSS TAP VREF NBIAS OUT1 fujrel_pair

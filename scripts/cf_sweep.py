@@ -1,0 +1,77 @@
+"""Phase margin of the dc-control loop against Cf"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "cf_sweep"
+CF_LINE = re.compile(r"^(XCF\s+\S+\s+\S+\s+cap_cmim\s+)w=\S+\s+l=\S+(.*)$", re.MULTILINE)
+FIGURE = re.compile(r"\b(pm_deg|crossover_hz)=([-+0-9.eE]+)")
+CONFIG = """include = "signoff/fujrel.limits.toml"
+[library]
+cells = ["fujrel_divider", "fujrel_pair", "fujrel_stack", "fujrel_bias", "fujrel_schmitt", "fujrel_delay"]
+schematic = "circuits/{{cell}}.spice"
+
+[spice]
+options = "method=gear reltol=1e-4"
+
+[[bench]]
+name = "loop_cf{side}"
+deck = "build/cf_sweep/loop_cf{side}.sp"
+"""
+
+
+def prepare(side):
+    """Write a stack copy with a square Cf of the given side, and a loop deck that uses it."""
+    stack = (ROOT / "circuits" / "fujrel_stack.spice").read_text()
+    stack, count = CF_LINE.subn(rf"\g<1>w={side}u l={side}u\g<2>", stack)
+    if count != 1:
+        raise SystemExit(f"expected one Cf line in fujrel_stack.spice, found {count}")
+    (WORK / f"fujrel_stack_cf{side}.spice").write_text(stack)
+
+    deck = (ROOT / "benches" / "loop.sp").read_text()
+    deck, count = re.subn(r"^\.include \.\./circuits/fujrel_stack\.spice$",
+                          f".include fujrel_stack_cf{side}.spice", deck, flags=re.MULTILINE)
+    if count != 1:
+        raise SystemExit("loop.sp no longer includes fujrel_stack.spice")
+    (WORK / f"loop_cf{side}.sp").write_text(deck)
+
+    config = WORK / f"cf{side}.toml"
+    config.write_text(CONFIG.format(side=side))
+    return config
+
+
+def measure(config, side, corner):
+    """Run the loop deck at one corner and return its phase margin and crossover."""
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), f"loop_cf{side}",
+                             "--corner", corner], cwd=ROOT, capture_output=True, text=True)
+    figures = dict(FIGURE.findall(result.stdout))
+    if result.returncode != 0 or len(figures) != 2:
+        sys.stdout.write(result.stdout + result.stderr)
+        raise SystemExit(f"loop run failed for Cf side {side} um at {corner}")
+    return float(figures["pm_deg"]), float(figures["crossover_hz"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sides", type=int, nargs="+", default=[12, 16, 20, 24, 27, 32, 38],
+                        help="sides of the square Cf in um")
+    parser.add_argument("--corners", nargs="+", default=["tt", "slow_cold", "fast_hot"])
+    arguments = parser.parse_args()
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    # sweep each size at each corner
+    print(f"{'Cf side um':>10} {'Cf pF':>7} {'corner':>10} {'pm_deg':>8} {'crossover_hz':>13}", flush=True)
+    for side in arguments.sides:
+        config = prepare(side)
+        for corner in arguments.corners:
+            margin, crossover = measure(config, side, corner)
+            print(f"{side:>10} {side * side * 1.5e-3:>7.2f} {corner:>10} {margin:>8.1f} {crossover:>13.4g}",
+                  flush=True)
+
+
+if __name__ == "__main__":
+    main()
