@@ -1,8 +1,9 @@
 * Monitor with reference, controls and loads
 
 * reference follows the rail up to vref, through 10k
-* A smooth minimum, because the kink of min() stalls the time step where the rail crosses vref.
-Bref vref_source 0 V = v(vdd) - 0.01 * ln(1 + exp((v(vdd) - vref) / 0.01))
+* A smooth minimum of the source rail, because the kink of min() and a reference that follows the
+* decoupled rail both stalled the time step.
+Bref vref_source 0 V = v(rail) - 0.01 * ln(1 + exp((v(rail) - vref) / 0.01))
 Rref vref_source vref 10k
 
 * control levels follow the rail, through 1k

@@ -45,15 +45,15 @@ def deck(header, netlist, vdd):
         "Vforce force_source 0 0",
         f"Vrail rail 0 PWL(0 0 10u {vdd} 40u {vdd} 50u {start} {50e-6 + ramp:.6e} {stop})",
         "Bhalf half 0 V = v(vdd) / 2",
-        f".tran 20n {60e-6 + ramp:.6e} 0 100n",
-        ".meas tran decision when v(xdut.bad)=v(half) rise=1 td=40u",
-        ".meas tran trip find v(vdd) at=decision",
         ".control",
         "save v(vdd) v(half) v(xdut.bad)",
     ]
     for code in CODES:
         lines += [f"alterparam {name} = {value}" for name, value in _bits(code).items()]
-        lines += ["reset", "run", f'echo "code {code} trip $&trip"']
+        lines += ["reset", f"tran 20n {60e-6 + ramp:.6e} 0 100n",
+                  "meas tran decision when v(xdut.bad)=v(half) rise=1 td=40u",
+                  "meas tran trip find v(vdd) at=$&decision",
+                  f'echo "code {code} trip $&trip"', "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

@@ -17,3 +17,55 @@ Fix: schmitt_levels reads the threshold on the source side of the resistor.
 ## gm check of the gm/ID tables failed at 85 C
 Cause: the check compared gm with a finite-difference slope whose end points are one-sided.
 Fix: the end points are left out of the check.
+
+## Bias current reached 90 % only at a 0.9 V rail
+Cause: the 4 um long NMOS of the beta multiplier lose about 20 % of their current for 0.4 V of drain voltage, so the current kept rising with the rail.
+Fix: cascodes on the NMOS pair (w=4u l=1u). On its own bench the bias then reaches 90 % at a 0.56 V rail at tt.
+
+## BIAS_OK rose at a 0.2 V rail
+Cause: the bias-running check alone is set by any trickle of bias current.
+Fix: BIAS_OK also needs a half-width replica of the stack's M1 and M2, gates at VDD, to win against a mirror of the stack's load current. It now stays low below about 0.7 to 0.8 V.
+
+## Rail detector from a chain of NMOS with gates at VDD
+Cause: its gain was too low. The node sat at 0.2 to 0.4 V and the following inverter drew 2.3 uA at fast_hot.
+Fix: dropped in favour of the stack replica.
+
+## Replica margin of twice the load current
+Cause: with 2x margin BIAS_OK rose only at about 1.15 V at fast_hot, after the rising trip point, because the stack's M1 and M2 with gates at VDD sink only about 1.05 times I1 plus the injector's unit at 1.2 V.
+Fix: the margin is 1.5x.
+
+## Replica as three long devices in series
+Cause: the channel of three 100 um long devices charged slowly, so BIAS_OK came about 1.5 us after a 10 us ramp had ended.
+Fix: one half-width device.
+
+## Start-up gated by the unsquared ALIVE
+Cause: the bias was slow to start, and bias_start_v reached 1.06 V at slow_cold.
+Fix: the start-up is gated by the squared LIVE with a slow hand-over.
+
+## .noise failed to converge
+Cause: with a save list, ngspice saves nothing for .noise, prints "no data saved", then a misleading "too many iterations".
+Fix: save all before the noise analysis.
+
+## Operating point off the balance
+Cause: at about 60 dB of gain and reltol=1e-4, the operating point after alter put OUT2 up to 0.47 V away from the swept crossing.
+Fix: reltol=1e-6 in the noise and loop benches.
+
+## OUT1 too high for the stack
+Cause: a weak-inversion mirror put the balanced OUT1 near 0.8 V, which M1 could not use at about 150 nA.
+Fix: a longer mirror (VSG about 0.53 V) and a narrow, 40 um long M1 whose threshold is near 0.5 V.
+
+## M2 in triode at the balance
+Cause: M1 in strong inversion needed MID at about 0.46 V, which put M2 in triode with OUT2 at mid-rail, and the chain gain fell to 43 dB.
+Fix: long input devices lower the tail node, M1 is 40 um long, and the replica level tracks M1's saturation voltage.
+
+## Phase margin of the dc-control loop
+Cause: a Cf of 0.45 pF gave only 54 degrees at tt.
+Fix: Cf of 1.1 pF, for 68 to 71 degrees.
+
+## Timestep too small where the rail crosses the reference
+Cause: the bench reference was min(v(vdd), vref), whose kink stalled ngspice's time step when the rail crossed 0.6 V during a brown-out step.
+Fix: a smooth minimum in the fixture, and 1 nF of decoupling behind the rail's 1 ohm.
+
+## Deck measures in the netlist could not be used in the control block
+Cause: .meas results written in the netlist were not available as vectors to let, and a .meas window may not name another measure.
+Fix: the top-level benches run their analyses and measures in the control block.
