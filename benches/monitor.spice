@@ -7,13 +7,13 @@ Bref vref_source 0 V = v(rail) - 0.01 * ln(1 + exp((v(rail) - vref) / 0.01))
 Rref vref_source vref 10k
 
 * control levels follow the rail, through 1k
-Btest test_source 0 V = v(test_level) * v(vdd)
+Btest test_source 0 V = v(test_level) * v(rail)
 Rtest test_source test_en 1k
-Btrim2 trim2_source 0 V = trim2 * v(vdd)
+Btrim2 trim2_source 0 V = trim2 * v(rail)
 Rtrim2 trim2_source trim2 1k
-Btrim1 trim1_source 0 V = trim1 * v(vdd)
+Btrim1 trim1_source 0 V = trim1 * v(rail)
 Rtrim1 trim1_source trim1 1k
-Btrim0 trim0_source 0 V = trim0 * v(vdd)
+Btrim0 trim0_source 0 V = trim0 * v(rail)
 Rtrim0 trim0_source trim0 1k
 
 * tester force pin, 10k source

@@ -4,7 +4,7 @@
 
 * PMOS mirror
 XMP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ; the PBIAS unit, 4u long for matching
-XMP2 NC PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ; the PBIAS unit, 4u long for matching
+XMP2 NBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ; the PBIAS unit, 4u long for matching
 
 * NMOS pair, 1 to 4 in weak inversion
 XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=1u l=4u ; the NBIAS unit
@@ -13,10 +13,18 @@ XMN2B X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
 XMN2C X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
 XMN2D X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
 
-* cascodes
-* The l=4u NMOS lose about 20 % of current per 0.4 V of drain voltage, so the pair is cascoded to hold its drains equal.
-XMC1 NC NC NBIAS VSS sg13_lv_nmos w=4u l=1u ; wide, to keep the start-up rail low
-XMC2 PBIAS NC X VSS sg13_lv_nmos w=4u l=1u ; matches XMC1
+* cascode on the four units
+* The 4 um long NMOS gain about 4 % of current per 100 mV of drain voltage, so X is held near 0.2 V whatever the rail.
+* Its gate comes from a branch of its own, because a diode stacked on the NBIAS diode needs about 0.95 V of rail at slow_cold.
+XMC PBIAS VC X VSS sg13_lv_nmos w=4u l=1u ; wide, so X sits a few hundred millivolts below VC
+
+* cascode gate, two diodes on a quarter unit
+XMV1 VC PBIAS V1 VDD sg13_lv_pmos w=2u l=4u ; four series PBIAS units, about 25 nA
+XMV2 V1 PBIAS V2 VDD sg13_lv_pmos w=2u l=4u
+XMV3 V2 PBIAS V3 VDD sg13_lv_pmos w=2u l=4u
+XMV4 V3 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
+XMVC VC VC VM VSS sg13_lv_nmos w=0.3u l=1u ; same length as XMC, so VC tracks its gate voltage
+XMVN VM VM VSS VSS sg13_lv_nmos w=1u l=4u ; the NBIAS unit, lifts X above the pair's saturation voltage
 
 * rppd resistor, 18 equal units of about 100 squares
 XR1 RS R1 VSS rppd w=0.5u l=51u ; rppd for its low spread and temperature drift
@@ -38,14 +46,19 @@ XR16 R15 R16 VSS rppd w=0.5u l=51u
 XR17 R16 R17 VSS rppd w=0.5u l=51u
 XR18 R17 VSS VSS rppd w=0.5u l=51u
 
-* start-up injector
-* It lifts the cascode gate until the loop raises LIVE, then it sits with its gate at VDD and carries nothing.
-XMST NC LIVE VDD VDD sg13_lv_pmos w=0.15u l=4u ; long, to limit the kick at a high rail
+* dead-loop detector
+* DEAD is a static inverter of the loop current, so it holds no state from an earlier ramp or a collapse.
+* Its pull-up has its gate at VSS, because a PMOS gate on NBIAS couples the rising rail into NBIAS.
+XMDU1 DEAD VSS DU1 VDD sg13_lv_pmos w=0.15u l=100u ; three in series, about 20 nA
+XMDU2 DU1 VSS DU2 VDD sg13_lv_pmos w=0.15u l=100u
+XMDU3 DU2 VSS VDD VDD sg13_lv_pmos w=0.15u l=100u
+XMDD1 DEAD NBIAS DD1 VSS sg13_lv_nmos w=1u l=4u ; two series units, win once the loop carries about 40 % of its current
+XMDD2 DD1 NBIAS VSS VSS sg13_lv_nmos w=1u l=4u
+XCD VDD DEAD cap_cmim w=5.8u l=5.8u ; 50 fF, lifts DEAD with a fast ramp, which the weak pull-up cannot follow
 
-* loop running, against a leaker
-XMA1 ALIVE PBIAS AS1 VDD sg13_lv_pmos w=2u l=4u ; two series units, about 50 nA
-XMA2 AS1 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
-XMLK ALIVE VSS VSS VSS sg13_lv_nmos w=1u l=1u ; gate at VSS, outleaks the PMOS in the dead state
+* start-up injector
+* It draws current through the PBIAS diode while DEAD is high, and its gate sits near VSS once the loop runs.
+XMST PBIAS DEAD VSS VSS sg13_lv_nmos w=0.15u l=4u ; long, to limit the kick at a high rail
 
 * stack replica at half width, against three quarters of I1
 * The stack's M1 carries I1 and the injector's unit while BAD, so the replica asks for 1.5 x I1 at full width.
@@ -72,34 +85,47 @@ XMS3 SS1 NBIAS SS2 VSS sg13_lv_nmos w=1u l=4u
 XMS4 SS2 NBIAS SS3 VSS sg13_lv_nmos w=1u l=4u
 XMS5 SS3 NBIAS VSS VSS sg13_lv_nmos w=1u l=4u
 
-* square ALIVE
-XMI1N DEAD ALIVE VSS VSS sg13_lv_nmos w=0.15u l=1u ; long, low crowbar on a slow input
-XMI1P DEAD ALIVE VDD VDD sg13_lv_pmos w=0.3u l=1u
-XMI2N LIVE DEAD VSS VSS sg13_lv_nmos w=0.15u l=4u ; slow, with XCL it hands the start-up over over about a microsecond
-XMI2P LIVE DEAD VDD VDD sg13_lv_pmos w=0.3u l=4u
-XCL LIVE VSS cap_cmim w=5u l=5u ; 37 fF
-
 * combine
+* The gates are 0.5 um long, where sg13_lv devices conduct far more at a 0.4 V rail than at 0.13 um.
+XMLN LIVE DEAD VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMLP LIVE DEAD VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMG1N OK_N LIVE GX VSS sg13_lv_nmos w=0.3u l=0.5u
 XMG2N GX STRONG VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMG1P OK_N LIVE VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMG2P OK_N STRONG VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XMI3N BIAS_OK OK_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMI3P BIAS_OK OK_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMI3N BIAS_OK OK_N VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMI3P BIAS_OK OK_N VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 
 * estimated wire loads
 Cw_NBIAS NBIAS VSS 5f
 Cw_PBIAS PBIAS VSS 5f
-Cw_NC NC VSS 2f
 Cw_X X VSS 2f
 Cw_RS RS VSS 3f
-Cw_ALIVE ALIVE VSS 2f
-Cw_AS1 AS1 VSS 1f
+Cw_VC VC VSS 2f
+Cw_V1 V1 VSS 1f
+Cw_V2 V2 VSS 1f
+Cw_V3 V3 VSS 1f
+Cw_VM VM VSS 1f
+Cw_DEAD DEAD VSS 2f
+Cw_DU1 DU1 VSS 1f
+Cw_DU2 DU2 VSS 1f
+Cw_DD1 DD1 VSS 1f
 Cw_REPLICA REPLICA VSS 2f
+Cw_RPA1 RPA1 VSS 1f
+Cw_RPA2 RPA2 VSS 1f
+Cw_RPA3 RPA3 VSS 1f
+Cw_RPB1 RPB1 VSS 1f
+Cw_RPB2 RPB2 VSS 1f
+Cw_RPB3 RPB3 VSS 1f
+Cw_RPC1 RPC1 VSS 1f
+Cw_RPC2 RPC2 VSS 1f
+Cw_RPC3 RPC3 VSS 1f
 Cw_RN1 RN1 VSS 1f
-Cw_DEAD DEAD VSS 1f
-Cw_LIVE LIVE VSS 2f
 Cw_STRONG STRONG VSS 1f
+Cw_SS1 SS1 VSS 1f
+Cw_SS2 SS2 VSS 1f
+Cw_SS3 SS3 VSS 1f
+Cw_LIVE LIVE VSS 1f
 Cw_GX GX VSS 1f
 Cw_OK_N OK_N VSS 1f
 Cw_BIAS_OK BIAS_OK VSS 3f
