@@ -69,3 +69,7 @@ Fix: a smooth minimum in the fixture, and 1 nF of decoupling behind the rail's 1
 ## Deck measures in the netlist could not be used in the control block
 Cause: .meas results written in the netlist were not available as vectors to let, and a .meas window may not name another measure.
 Fix: the top-level benches run their analyses and measures in the control block.
+
+## Timestep too small at the comparator's decision
+Cause: where the hysteresis closes its loop, the decision edge is very fast, and with the default Gear order and ten iterations a time point, ngspice cut its step to 1e-19 s at the decision (seen on VREF, TEST_EN and the rail, whichever had the largest error).
+Fix: second-order Gear, up to 100 iterations a time point and a tighter charge tolerance (chgtol=1e-16) in every simulation; no tolerance was loosened.
