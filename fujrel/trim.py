@@ -9,7 +9,12 @@ from pathlib import Path
 TARGET = 1.080
 CODES = range(8)
 ROOT = Path(__file__).resolve().parent.parent
-SLOW = 0.25e3
+SLOW = 1e3
+VREF = 0.6
+# String of the divider: units in all, and units below the tap of code 0
+UNITS, BELOW = 252, 136
+# Each code's ramp spans the untrimmed window around its nominal trip point
+SPAN = 0.05
 
 
 def best(trips, target=TARGET):
@@ -30,9 +35,13 @@ def _circuit(name):
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
+def nominal(code):
+    """Falling trip point of a code from the divider's ratio alone."""
+    return VREF * UNITS / (BELOW + code)
+
+
 def deck(header, netlist, vdd):
-    start, stop = 1.16, 1.01
-    ramp = (start - stop) / SLOW
+    ramp = 2 * SPAN / SLOW
     lines = [
         "Fujrel trim search",
         f".include {header}",
@@ -41,15 +50,17 @@ def deck(header, netlist, vdd):
         _circuit("fujrel_top.spice"),
         f".include {ROOT / 'benches' / 'monitor.spice'}",
         ".param " + " ".join(f"{name}={value}" for name, value in _bits(4).items()),
+        f".param start={nominal(4) + SPAN:.4f} stop={nominal(4) - SPAN:.4f}",
         "Vtest test_level 0 0",
         "Vforce force_source 0 0",
-        f"Vrail rail 0 PWL(0 0 10u {vdd} 40u {vdd} 50u {start} {50e-6 + ramp:.6e} {stop})",
+        f"Vrail rail 0 PWL(0 0 10u {vdd} 40u {vdd} 50u {{start}} {50e-6 + ramp:.6e} {{stop}})",
         "Bhalf half 0 V = v(vdd) / 2",
         ".control",
         "save v(vdd) v(half) v(xdut.bad)",
     ]
     for code in CODES:
         lines += [f"alterparam {name} = {value}" for name, value in _bits(code).items()]
+        lines += [f"alterparam start = {nominal(code) + SPAN:.4f}", f"alterparam stop = {nominal(code) - SPAN:.4f}"]
         lines += ["reset", f"tran 20n {60e-6 + ramp:.6e} 0 100n",
                   "meas tran decision when v(xdut.bad)=v(half) rise=1 td=40u",
                   "meas tran trip find v(vdd) at=$&decision",

@@ -36,3 +36,15 @@ def test_deck_sets_every_code():
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert trim.main() == 2
+
+
+def test_nominal_trip_points_follow_the_divider():
+    assert trim.nominal(4) == pytest.approx(1.080, abs=0.001)
+    assert trim.nominal(0) == pytest.approx(1.112, abs=0.001)
+    assert trim.nominal(7) == pytest.approx(1.057, abs=0.001)
+
+
+def test_each_code_ramps_through_its_own_window():
+    text = trim.deck("header.spice", "cells.spice", 1.2)
+    assert f"alterparam start = {trim.nominal(0) + trim.SPAN:.4f}" in text
+    assert f"alterparam stop = {trim.nominal(7) - trim.SPAN:.4f}" in text
