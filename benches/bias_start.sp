@@ -23,8 +23,6 @@ VSOURCED source_drain 0 0.6
 CFAST fast_ok 0 20f
 CSLOW slow_ok 0 20f
 
-* Shunt every node with 10 Gohm, because the series mirror nodes float while the bias is off and stall the solver.
-.option method=trap reltol=1e-4 rshunt=1e10 klu
 .control
 save fast slow fast_ok slow_ok xfast.rs xslow.rs @vfast[i] @vslow[i] @vsink[i] @vsource[i]
 tran 20n 2.3m 0 1u

@@ -34,8 +34,6 @@ XSTUCK800 stuck_vdd800 stuck_ok800 stuck_nrst800 step_slice level=0.8 bad_level=
 XSTUCK900 stuck_vdd900 stuck_ok900 stuck_nrst900 step_slice level=0.9 bad_level=0
 XSTUCK1000 stuck_vdd1000 stuck_ok1000 stuck_nrst1000 step_slice level=1.0 bad_level=0
 
-* Shunt every node with 10 Gohm, because the series mirror nodes float while the bias is off and stall the solver.
-.option method=gear reltol=1e-4 rshunt=1e10 klu
 .control
 save read_nrst400 read_ok400 read_nrst400 stuck_ok400 stuck_nrst400 read_ok500 read_nrst500 stuck_ok500 stuck_nrst500 read_ok600 read_nrst600 stuck_ok600 stuck_nrst600 read_ok700 read_nrst700 stuck_ok700 stuck_nrst700 read_ok800 read_nrst800 stuck_ok800 stuck_nrst800 read_ok900 read_nrst900 stuck_ok900 stuck_nrst900 read_ok1000 read_nrst1000 stuck_ok1000 stuck_nrst1000
 tran 50n 220u 0 500n

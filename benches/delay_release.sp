@@ -16,13 +16,12 @@ RTEST test_src test_en 10k
 
 * bias and delay with their real loads
 XBIAS vdd 0 nbias pbias bias_ok fujrel_bias
-XDELAY vdd 0 bad test_en bias_ok pbias nrst fujrel_delay
+VDELAY vdd delay_vdd 0
+XDELAY delay_vdd 0 bad test_en bias_ok pbias nrst fujrel_delay
 CNRST nrst 0 1p
 
-* Shunt every node with 10 Gohm, because the series mirror nodes float while the bias is off and stall the solver.
-.option method=gear reltol=1e-4 rshunt=1e10 klu
 .control
-save vdd bad nrst bias_ok xdelay.cap xdelay.trip
+save vdd bad nrst bias_ok xdelay.cap xdelay.trip @vdelay[i]
 tran 20n 160u 0 200n
 
 * release after BAD falls
@@ -47,6 +46,11 @@ let ok_margin = v(bias_ok) - half
 meas tran ok_rise_s when ok_margin=0 rise=last to=40u
 let ok_rise_us = 1e6 * ok_rise_s
 echo "ok_rise_us = $&ok_rise_us"
+
+* supply current of the delay alone, released
+meas tran delay_a avg @vdelay[i] from=150u to=160u
+let delay_na = 1e9 * delay_a
+echo "delay_na = $&delay_na"
 .endc
 
 .end

@@ -54,7 +54,7 @@ XMDU2 DU1 VSS DU2 VDD sg13_lv_pmos w=0.15u l=100u
 XMDU3 DU2 VSS VDD VDD sg13_lv_pmos w=0.15u l=100u
 XMDD1 DEAD NBIAS DD1 VSS sg13_lv_nmos w=1u l=4u ; two series units, win once the loop carries about 40 % of its current
 XMDD2 DD1 NBIAS VSS VSS sg13_lv_nmos w=1u l=4u
-XCD VDD DEAD cap_cmim w=5.8u l=5.8u ; 50 fF, lifts DEAD with a fast ramp, which the weak pull-up cannot follow
+XCD VDD DEAD cap_cmim w=8.2u l=8.2u ; 100 fF, lifts DEAD with a fast ramp, which the weak pull-up cannot follow
 
 * start-up injector
 * It draws current through the PBIAS diode while DEAD is high, and its gate sits near VSS once the loop runs.
@@ -91,10 +91,12 @@ XMLN LIVE DEAD VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XMLP LIVE DEAD VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMG1N OK_N LIVE GX VSS sg13_lv_nmos w=0.3u l=0.5u
 XMG2N GX STRONG VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMG1P OK_N LIVE VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XMG2P OK_N STRONG VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XMI3N BIAS_OK OK_N VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMI3P BIAS_OK OK_N VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMG1P OK_N LIVE VDD VDD sg13_lv_pmos w=1.2u l=0.5u ; wide, to lift OK_N from a 0.35 V rail at slow_cold
+XMG2P OK_N STRONG VDD VDD sg13_lv_pmos w=1.2u l=0.5u
+XMI3N BIAS_OK OK_N VSS VSS sg13_lv_nmos w=0.6u l=1u
+XMI4N BIAS_OK DEAD VSS VSS sg13_lv_nmos w=0.6u l=1u ; DEAD rises with the rail, so BIAS_OK falls before OK_N can
+XMI3P BIAS_OK OK_N BP VDD sg13_lv_pmos w=0.6u l=0.5u
+XMI4P BP DEAD VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 
 * estimated wire loads
 Cw_NBIAS NBIAS VSS 5f
@@ -128,6 +130,7 @@ Cw_SS3 SS3 VSS 1f
 Cw_LIVE LIVE VSS 1f
 Cw_GX GX VSS 1f
 Cw_OK_N OK_N VSS 1f
+Cw_BP BP VSS 1f
 Cw_BIAS_OK BIAS_OK VSS 3f
 
 .ends fujrel_bias

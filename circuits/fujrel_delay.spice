@@ -34,12 +34,12 @@ XMQN FULL TRIP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMQP FULL TRIP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMG1N NRST_N FULL GX VSS sg13_lv_nmos w=0.6u l=0.13u
 XMG2N GX BIAS_OK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMG1P NRST_N FULL VDD VDD sg13_lv_pmos w=0.6u l=0.5u ; either input low pulls NRST_N up, never starved
-XMG2P NRST_N BIAS_OK VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMG1P NRST_N FULL VDD VDD sg13_lv_pmos w=2.4u l=0.5u ; wide, to lift NRST_N from a 0.35 V rail at slow_cold
+XMG2P NRST_N BIAS_OK VDD VDD sg13_lv_pmos w=2.4u l=0.5u
 
 * NRST driver
-XMDN NRST NRST_N VSS VSS sg13_lv_nmos w=4u l=0.5u ; 0.5u conducts about 50 times more than 0.13u at a 0.4 V rail at slow_cold
-XMDP NRST NRST_N VDD VDD sg13_lv_pmos w=4u l=0.13u ; 1 pF pad load
+XMDN NRST NRST_N VSS VSS sg13_lv_nmos w=2u l=1u ; 1u conducts about 60 times more than 0.13u at a 0.4 V rail at slow_cold
+XMDP NRST NRST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ; 1 pF in about 10 ns, narrow to keep NRST_N's coupling to VDD low
 
 * estimated wire loads
 Cw_I1 I1 VSS 1f

@@ -9,12 +9,12 @@ from pathlib import Path
 TARGET = 1.080
 CODES = range(8)
 ROOT = Path(__file__).resolve().parent.parent
-SLOW = 1e3
+SLOW = 0.25e3
 VREF = 0.6
 # String of the divider: units in all, and units below the tap of code 0
 UNITS, BELOW = 252, 136
 # Each code's ramp spans the untrimmed window around its nominal trip point
-SPAN = 0.05
+SPAN = 0.04
 
 
 def best(trips, target=TARGET):
