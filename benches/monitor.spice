@@ -23,6 +23,14 @@ Rforce force_source force 10k
 Rrail rail vdd 1
 Crail vdd 0 1n
 
+* pin capacitance of the driven inputs
+Cpin_vref vref 0 1p
+Cpin_test test_en 0 1p
+Cpin_trim2 trim2 0 1p
+Cpin_trim1 trim1 0 1p
+Cpin_trim0 trim0 0 1p
+Cpin_force force 0 1p
+
 XDUT vdd 0 vref force test_en trim2 trim1 trim0 nrst tout fujrel_top
 Cnrst nrst 0 1p
 Ctout tout 0 1p

@@ -8,10 +8,10 @@ Fujrel force-pin sweep against a rail sweep
 * tester supply is 1.2 V whatever the corner's rail
 .param tester={1.2 + 0}
 
-* force sweep in test mode, exit at 560 us, then the rail sweep
+* force sweep in test mode, exit at 560 us, then the rail sweep from the corner's rail
 Vtest test_level 0 PWL(0 1 560u 1 561u 0)
 Vforce force_source 0 PWL(0 0 10u {tester} 30u {tester} 40u 1.15 520u 1.03 530u {tester})
-Vrail rail 0 PWL(0 0 10u {tester} 660u {tester} 670u 1.15 1150u 1.03)
+Vrail rail 0 PWL(0 0 10u {tester} 600u {tester} 610u {vdd} 660u {vdd} 670u 1.15 1150u 1.03)
 Bhalf half 0 V = v(vdd) / 2
 
 .control
