@@ -24,31 +24,51 @@ XSCHMITT vdd 0 out2 test_en schmitt_bad tout fujrel_schmitt
 Cschmitt_bad schmitt_bad 0 10f
 Ctout tout 0 1p
 
-* Tighten the tolerance, because at 60 dB of gain the default leaves OUT2 off by tenths of a volt.
-.option method=gear reltol=1e-6
+.option method=gear reltol=1e-4
 
 .control
 save vdd out2 tap xcore.xstack.gate3 xcore.xstack.mid
 
-* find the crossing coarsely, up to the corner's rail
-* A rail that never crosses leaves rail_coarse unset, and the next sweep fails.
+* find the balance, coarse then in 10 uV steps, each sweep falling from the GOOD side
+* The first point of a sweep needs an operating point of its own, which converges more easily with OUT2 high.
+* A crossing counts only where the points on each side of it agree, because one unconverged point can jump across mid-rail.
+* A sweep without a crossing leaves the balance unset, and the lines that use it void the run.
 op
-let top = v(vdd)
-let bottom = top - 0.3
-dc Vrail $&bottom $&top 1m
-let margin = v(out2) - 0.5 * v(vdd)
-meas dc rail_coarse when margin=0 cross=1
-let low = rail_coarse - 2m
-let high = rail_coarse + 2m
-echo "coarse crossing at $&rail_coarse V"
-
-* refine in 10 uV steps
-dc Vrail $&low $&high 10u
-let margin = v(out2) - 0.5 * v(vdd)
-meas dc rail_balance when margin=0 cross=1
+let high = v(vdd)
+let low = high - 0.3
+let step = -1m
+foreach stage coarse fine
+  dc Vrail $&high $&low $&step
+  let sweep = v(vdd)
+  let margin = v(out2) - 0.5 * v(vdd)
+  let count = length(margin)
+  let index = 2
+  let found = 0
+  while index lt count - 2
+    let before = margin[index - 2] * margin[index - 1]
+    let change = margin[index - 1] * margin[index]
+    let after = (margin[index] * margin[index + 1] gt 0) and (margin[index] * margin[index + 2] gt 0)
+    if (found eq 0) and (before gt 0) and (change le 0) and after
+      let rail_balance = sweep[index - 1] + (sweep[index] - sweep[index - 1]) * margin[index - 1] / (margin[index - 1] - margin[index])
+      let found = 1
+    end
+    let index = index + 1
+  end
+  if found eq 0
+    echo "OUT2 never crosses mid-rail in the $stage sweep"
+    unlet rail_balance
+    break
+  end
+  echo "$stage crossing at $&rail_balance V"
+  let high = rail_balance + 2m
+  let low = rail_balance - 2m
+  let step = -10u
+end
 echo "rail_v = $&rail_balance"
 
 * settle at the balance
+* Tighten the tolerance here only, because at 70 dB of gain the default leaves OUT2 off by tenths of a volt, and the sweeps converge badly at slow_cold with it tight.
+option reltol=1e-6
 alter Vrail dc = $&rail_balance
 op
 let out2_v = v(out2)

@@ -2,7 +2,7 @@
 
 .subckt fujrel_stack_gain VDD VSS OUT1 PBIAS GATE3 MID OUT2
 * stacked pair on OUT1
-XM2 OUT2 OUT1 MID VSS sg13_lv_nmos w=8u l=16u ; weak inversion, long for gain
+XM2 OUT2 OUT1 MID VSS sg13_lv_nmos w=6u l=12u ; W/L 0.5 in weak inversion, 72 um2 to keep its gate charge off OUT1
 XM1 MID OUT1 VSS VSS sg13_lv_nmos w=0.3u l=40u ; narrow and long, sets the threshold near 0.5 V
 
 * load
@@ -25,7 +25,7 @@ Cw_out2 OUT2 VSS 3f
 * replica of the stack at the trip
 XRS1 GATE_REP PBIAS RS1 VDD sg13_lv_pmos w=2u l=4u ; two units in series, half current
 XRS2 RS1 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
-XMR2 GATE_REP GATE_REP REP VSS sg13_lv_nmos w=4u l=16u ; M2 at half size and half current
+XMR2 GATE_REP GATE_REP REP VSS sg13_lv_nmos w=3u l=12u ; M2 at half width and half current
 XMR1A REP GATE_REP MR1A VSS sg13_lv_nmos w=0.3u l=40u ; three M1 in series, a third of its density
 XMR1B MR1A GATE_REP MR1B VSS sg13_lv_nmos w=0.3u l=40u
 XMR1C MR1B GATE_REP VSS VSS sg13_lv_nmos w=0.3u l=40u
