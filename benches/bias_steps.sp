@@ -1,12 +1,12 @@
 * Hold-out at low rail steps
 
-* one monitor slice: rail from 1.32 V down to a step, BAD from the bench
-* BAD is low through the release at 1.32 V. It then follows the rail, or stays low to stand for a comparator that cannot read BAD.
+* one monitor slice: rail from the full supply down to a step, BAD from the bench
+* BAD is low through the release at the full supply. It then follows the rail, or stays low to stand for a comparator that cannot read BAD.
 .subckt step_slice vdd_out bias_ok nrst level=0.4 bad_level=0.4
-VRAIL rail_src 0 pwl 0 0 10u {1.32 + 0} 120u {1.32 + 0} 121u {level}
+VRAIL rail_src 0 pwl 0 0 10u {vdd} 120u {vdd} 121u {level}
 RRAIL rail_src vdd_out 10
 CRAIL vdd_out 0 100p
-VBAD bad_src 0 pwl 0 0 10u {1.32 + 0} 20u {1.32 + 0} 20.1u 0 120u 0 121u {bad_level}
+VBAD bad_src 0 pwl 0 0 10u {vdd} 20u {vdd} 20.1u 0 120u 0 121u {bad_level}
 RBAD bad_src bad 10k
 CBAD bad 0 10f
 VTEST test_src 0 0

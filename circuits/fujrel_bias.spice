@@ -14,9 +14,9 @@ XMN2C X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
 XMN2D X NBIAS RS VSS sg13_lv_nmos w=1u l=4u
 
 * cascode on the four units
-* The 4 um long NMOS gain about 4 % of current per 100 mV of drain voltage, so X is held near 0.2 V whatever the rail.
-* Its gate comes from a branch of its own, because a diode stacked on the NBIAS diode needs about 0.95 V of rail at slow_cold.
-XMC PBIAS VC X VSS sg13_lv_nmos w=4u l=1u ; wide, so X sits a few hundred millivolts below VC
+* The 4 um long NMOS gain about 4 % of current per 100 mV of drain voltage, so X is held at 0.2 to 0.3 V whatever the rail.
+* Its gate comes from a branch of its own, because a cascode diode stacked on the NBIAS diode holds the loop off full current up to about a 0.9 V rail.
+XMC PBIAS VC X VSS sg13_lv_nmos w=4u l=1u ; wide, so X sits about 0.2 V below VC
 
 * cascode gate, two diodes on a quarter unit
 XMV1 VC PBIAS V1 VDD sg13_lv_pmos w=2u l=4u ; four series PBIAS units, about 25 nA
@@ -74,8 +74,8 @@ XMRC1 REPLICA PBIAS RPC1 VDD sg13_lv_pmos w=2u l=4u
 XMRC2 RPC1 PBIAS RPC2 VDD sg13_lv_pmos w=2u l=4u
 XMRC3 RPC2 PBIAS RPC3 VDD sg13_lv_pmos w=2u l=4u
 XMRC4 RPC3 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
-XMR2 REPLICA VDD RN1 VSS sg13_lv_nmos w=2u l=8u ; stack M2 at half width
-XMR1 RN1 VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ; stack M1 at half width, one device to keep its channel fast
+XMR2 REPLICA VDD RN1 VSS sg13_lv_nmos w=2u l=8u ; W/L of half the stack's M2 (6u/12u)
+XMR1 RN1 VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ; weaker than half the stack's M1 (0.3u/40u), so BIAS_OK waits for a rail at which the stack reads BAD
 
 * read REPLICA against VDD
 * REPLICA settles a few hundred millivolts above VSS once the replica wins, so a PMOS reads it from VDD.
@@ -86,7 +86,7 @@ XMS4 SS2 NBIAS SS3 VSS sg13_lv_nmos w=1u l=4u
 XMS5 SS3 NBIAS VSS VSS sg13_lv_nmos w=1u l=4u
 
 * combine
-* The gates are 0.5 um long, where sg13_lv devices conduct far more at a 0.4 V rail than at 0.13 um.
+* The gates are 0.5 to 1 um long, where sg13_lv devices conduct far more at a 0.4 V rail than at 0.13 um.
 XMLN LIVE DEAD VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XMLP LIVE DEAD VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMG1N OK_N LIVE GX VSS sg13_lv_nmos w=0.3u l=0.5u

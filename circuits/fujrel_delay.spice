@@ -28,10 +28,11 @@ XMS2 CAP BIAS_N VSS VSS sg13_lv_nmos w=0.3u l=4u ; long, so its leakage stays we
 * threshold inverter
 XMTN TRIP CAP VSS VSS sg13_lv_nmos w=0.3u l=1u ; plain inverter, its threshold follows VDD / 2
 XMTP TRIP CAP VDD VDD sg13_lv_pmos w=1.2u l=1u ; four times the NMOS width for a VDD / 2 threshold
+XCTRIP TRIP VSS cap_cmim w=3.65u l=3.65u ; 20 fF, so TRIP slews slowly enough for the solver on the slow CAP ramp
 
 * square and gate with BIAS_OK
-XMQN FULL TRIP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMQP FULL TRIP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMQN FULL TRIP VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; 0.5u, because a 0.13u stage on the slow TRIP edge stalled the time step
+XMQP FULL TRIP VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMG1N NRST_N FULL GX VSS sg13_lv_nmos w=0.6u l=0.13u
 XMG2N GX BIAS_OK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMG1P NRST_N FULL VDD VDD sg13_lv_pmos w=2.4u l=0.5u ; wide, to lift NRST_N from a 0.35 V rail at slow_cold
@@ -39,7 +40,7 @@ XMG2P NRST_N BIAS_OK VDD VDD sg13_lv_pmos w=2.4u l=0.5u
 
 * NRST driver
 XMDN NRST NRST_N VSS VSS sg13_lv_nmos w=2u l=1u ; 1u conducts about 60 times more than 0.13u at a 0.4 V rail at slow_cold
-XMDP NRST NRST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ; 1 pF in about 10 ns, narrow to keep NRST_N's coupling to VDD low
+XMDP NRST NRST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ; lifts 1 pF to half the rail in about 3.5 ns, narrow to keep NRST_N off VDD
 
 * estimated wire loads
 Cw_I1 I1 VSS 1f
