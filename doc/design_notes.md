@@ -73,3 +73,35 @@ Fix: the top-level benches run their analyses and measures in the control block.
 ## Timestep too small at the comparator's decision
 Cause: where the hysteresis closes its loop, the decision edge is very fast, and with the default Gear order and ten iterations a time point, ngspice cut its step to 1e-19 s at the decision (seen on VREF, TEST_EN and the rail, whichever had the largest error).
 Fix: second-order Gear, up to 100 iterations a time point and a tighter charge tolerance (chgtol=1e-16) in every simulation; no tolerance was loosened.
+
+## Tester error of 3.5 to 4 mV
+Cause: the kit's NMOS output conductance. The 120 mV rail change between the tester's 1.2 V and the trip reached only the diode side's drain, and the pair's 33 dB turned it into 2 to 2.7 mV at the tap. A cascode on the PMOS mirror alone changed nothing.
+Fix: self-cascodes on the input devices and on the mirror. The error is now 0.8 to 1.1 mV.
+
+## Rising trip 14 mV late, hysteresis near 60 mV
+Cause: while BAD, OUT1 sat near VDD, the dc-control loop railed and MID fell to 0.1 V, leaving the large M2 in triode. Its gate charge, multiplied by OUT2's swing, had to be removed by gm times a small overdrive on the slow rising ramp.
+Fix: a long diode clamp from OUT1 into the pair's tail, which holds OUT1 near 0.8 V while BAD and carries a few nanoamps at the balance, and a smaller M2 (6u/12u). A clamp from OUT1 to OUT2 also worked but let the pair draw twice its tail while BAD. M2 at 4u/8u dropped the phase margin below 60 degrees.
+
+## Balance finder jumped across mid-rail
+Cause: at reltol=1e-6 fresh operating points failed at slow_cold, and one bad point could fake a crossing.
+Fix: both sweeps run at reltol=1e-4 and fall from the GOOD side, a crossing counts only where its neighbours agree, and the tolerance is tightened only for the final operating point, AC and noise. A sweep with no crossing leaves the balance unset and voids the run.
+
+## Bias never restarted after a fast collapse at slow_cold
+Cause: the start-up's gating node, its slow inverter and a 37 fF capacitor held charge across the 10 us off time.
+Fix: DEAD, a static inverter of the loop current with 100 fF from VDD, drives an NMOS injector on PBIAS and keeps no state.
+
+## Bias reached 90 % only near a 1 V rail in the monitor
+Cause: the cascode diode stacked on the NBIAS diode needed two gate voltages plus a saturation voltage, and the start-up hand-over let the current fall back.
+Fix: one cascode over the four units, its gate from a separate quarter-unit branch through two diodes.
+
+## NBIAS lifted to 0.2 V by the rail ramp
+Cause: long PMOS with gates on NBIAS coupled the rising VDD into NBIAS.
+Fix: no PMOS gate sits on NBIAS.
+
+## NRST held at 0.16 to 0.33 V after a collapse at slow_cold
+Cause: NRST_N and BIAS_OK kept their released state through the collapse, and at a 0.3 V rail the PMOS pull-ups are 30 to 70 times weaker than the NMOS.
+Fix: BIAS_OK is pulled low through an NMOS driven by DEAD, the NAND's PMOS are wider and 0.5 um long, and the NRST pull-down is 2 um wide and 1 um long.
+
+## Timestep too small at the release edge
+Cause: the 0.13 um squaring inverter on the slow edge of the threshold inverter.
+Fix: 0.5 um devices and 20 fF cap_cmim on the threshold inverter's output. The Schmitt trigger's inner nodes between its 0.13 um devices now carry 5 fF of estimated wire load, where 1 fF let the decision edge stall.
