@@ -46,7 +46,7 @@ On a fresh machine two commands do all the set-up:
     make cycle      # simulates the whole monitor through the power cycle at tt and writes doc/cycle_tt.png
     make check      # runs the Python tests and signoff run on every configuration in signoff/
 
-`make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make blocks CORNER=slow_cold` runs the block benches at one corner, `make stack-ac` and `make cf-sweep` the stack's AC response and the loop's margin against Cf, and `make tables` rebuilds the gm/ID and delay tables in tables/.
+`make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
 
 ![VDD and NRST through the power cycle at tt](doc/cycle_tt.png)
 
