@@ -91,11 +91,14 @@ README's results table.
    * - Between about 0.45 and 0.6 V the stack cannot read BAD while the bias
        still runs, so a deep brown-out gives no reset.
      - serious
-     - BIAS_OK also needs a replica of the stack's input branch, gate at VDD,
-       to sink twice the stack's load current.
+     - BIAS_OK also needs a replica of the stack's input branch, gates at VDD,
+       to sink 1.5 times the stack's load current. Twice the load current made
+       BIAS_OK rise after the rising trip at fast_hot.
      - brownout bench (rail held at 1.0 to 0.4 V, entered from the full rail)
        at every corner
    * - The release delay comes near 80 us at slow_cold with a 1.32 V rail.
      - serious
-     - The delay capacitor is sized for the slow and cold corner at 1.32 V.
+     - The delay capacitor is 1.6 pF instead of 2.2 pF, so the release at
+       slow_cold and 1.32 V comes near 60 us and at fast_hot and 1.2 V near
+       27 us.
      - cycle bench at 1.2 and 1.32 V at every corner (row release_rail_span)

@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +17,7 @@ cells = ["fujrel_divider", "fujrel_pair", "fujrel_stack", "fujrel_bias", "fujrel
 schematic = "circuits/{{cell}}.spice"
 
 [spice]
-options = "method=gear reltol=1e-4"
+options = "{options}"
 
 [[bench]]
 name = "loop_cf{side}"
@@ -40,7 +41,8 @@ def prepare(side):
     (WORK / f"loop_cf{side}.sp").write_text(deck)
 
     config = WORK / f"cf{side}.toml"
-    config.write_text(CONFIG.format(side=side))
+    options = tomllib.loads((ROOT / "signoff" / "fujrel.toml").read_text())["spice"]["options"]
+    config.write_text(CONFIG.format(side=side, options=options))
     return config
 
 
