@@ -71,8 +71,8 @@ Cause: .meas results written in the netlist were not available as vectors to let
 Fix: the top-level benches run their analyses and measures in the control block.
 
 ## Timestep too small at the comparator's decision
-Cause: where the hysteresis closes its loop, the decision edge is very fast, and with the default Gear order and ten iterations a time point, ngspice cut its step to 1e-19 s at the decision (seen on VREF, TEST_EN and the rail, whichever had the largest error).
-Fix: up to 100 iterations a time point and a tighter charge tolerance (chgtol=1e-16) in every simulation, and the trapezoidal method. Second-order Gear with the same settings still stalled in 8 runs of one full sign-off run (4 of 30 trip runs, 3 of 10 trim runs and one cycle run), at the Schmitt trigger's flip, where a failed iteration drove the rail's iterate to hundreds of volts (the kit's PSP model limits no iterate). No tolerance was loosened.
+Cause: the decision edge flips the Schmitt trigger, and a failed Newton iteration there drove the rail's iterate to hundreds of volts (the kit's PSP model limits no iterate), so ngspice cut its step to 1e-19 s. The node it named (VREF, TEST_EN, FORCE or the rail) changed with femtofarads anywhere. The Schmitt's node NT, between the NAND's NMOS, floats while TEST_EN is low and had only 1 fF.
+Fix: 5 fF of estimated wire load on every inner node of the Schmitt trigger, second-order Gear, up to 100 iterations a time point and a tighter charge tolerance (chgtol=1e-16) in every simulation. No tolerance was loosened. Before the wire loads, one full sign-off run stalled in 8 runs with second-order Gear and in 5 with the trapezoidal method. After them, the trapezoidal method still stalled the power cycle at tt, so Gear was kept.
 
 ## Tester error of 3.5 to 4 mV
 Cause: the kit's NMOS output conductance. The 120 mV rail change between the tester's 1.2 V and the trip reached only the diode side's drain, and the pair's 33 dB turned it into 2 to 2.7 mV at the tap. A cascode on the PMOS mirror alone changed nothing.
