@@ -83,16 +83,16 @@ def releases(record, schedule, supply):
     for ramp in schedule.ramps:
         armed = ramp.time_at(min(0.9, ramp.low + 0.5 * (supply - ramp.low)), supply) if ramp.low < 0.9 else ramp.start
         decision = crossing(time, record["bad"], half, rising=False, after=armed)
-        release = decision and crossing(time, record["nrst"], half, rising=True, after=decision)
+        release = crossing(time, record["nrst"], half, rising=True, after=decision) if decision is not None else None
         peak = None
         if ramp.low < LOW_FROM:
             since = ramp.time_at(LOW_FROM, supply)
-            until = (decision or schedule.end) + RELEASE_MIN
+            until = (decision if decision is not None else schedule.end) + RELEASE_MIN
             share = [100 * level / rail for when, level, rail in zip(time, record["nrst"], record["rail"]) if since <= when <= until]
             if not share:
                 raise RecordError(f"no samples between {since / US:g} and {until / US:g} us")
             peak = max(share)
-        found.append((decision, release - decision if release else None, peak))
+        found.append((decision, release - decision if release is not None else None, peak))
     return found
 
 
@@ -138,7 +138,7 @@ def main(arguments):
         figures = [("assert_us", value / US if value is not None else None) for value in assert_times(record, schedule)]
         for ramp, (decision, delay, peak) in zip(schedule.ramps, releases(record, schedule, supply)):
             if decision is None or delay is None:
-                print(f"cycle: no {'release' if decision else 'rising decision'} after the ramp at {ramp.start / US:g} us")
+                print(f"cycle: no {'release' if decision is not None else 'rising decision'} after the ramp at {ramp.start / US:g} us")
             figures.append(("release_us", delay / US if delay is not None else None))
             if peak is not None:
                 figures.append(("nrst_peak_pct", peak))

@@ -29,12 +29,9 @@ def main(report_path, readme_path, run_name):
              "| Row | Status | Figure, limit and corner |", "|---|---|---|", *rows(report), "", END]
     readme = Path(readme_path)
     text = readme.read_text()
-    if START in text:
-        text = text[:text.index(START)] + "\n".join(lines) + text[text.index(END) + len(END):]
-    elif "RESULTS_TABLE" in text:
-        text = text.replace("RESULTS_TABLE", "\n".join(lines))
-    else:
+    if START not in text or END not in text:
         sys.exit(f"{readme}: no place for the results table")
+    text = text[:text.index(START)] + "\n".join(lines) + text[text.index(END) + len(END):]
     readme.write_text(text)
     print(f"results: wrote {len(lines) - 8} rows into {readme}")
 
