@@ -1,16 +1,21 @@
 # Fujrel monitor
 
-PYTHON ?= python3
+# Python packages live in a virtual environment under build/, because a distribution's python3
+# refuses pip. It is made from the kit tools' Python, whose klayout module the layout script needs.
+BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STAMP := build/.deps
+STAMP := $(VENV)/.deps
 
 .PHONY: all cycle check test signoff tables blocks stack-ac cf-sweep clean
 
 all: cycle
 
 $(STAMP): requirements.txt
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	mkdir -p build && touch $@
+	touch $@
 
 # Whole monitor through the power cycle at typical, with its plot
 cycle: $(STAMP)
@@ -22,7 +27,7 @@ check: test signoff
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(STAMP)
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
