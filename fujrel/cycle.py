@@ -1,12 +1,13 @@
 """Power-cycle and slow-ramp measurement"""
 
+import math
 import os
 import sys
 from dataclasses import dataclass
 
 from .record import RecordError, crossing, read, value_at
 
-NAMES = ("time", "rail", "nrst", "bad", "bias")
+NAMES = ("time", "rail", "nrst", "bad", "bias", "bias_ok", "cap")
 US = 1e-6
 
 # Window of the rising trip point that the falling trip and hysteresis limits allow
@@ -34,7 +35,8 @@ class Schedule:
     ramps: list            # every rise that must end in a release
     settle: list           # for each ramp from 0 V, when the bias has settled
     steps: list            # (start, end) of each drop that must assert reset
-    end: float
+    end: float             # end of the judged cycle
+    trip_ramp: tuple       # (start, end) of the slow rise after it that finds the rising trip point
 
     def required(self, supply):
         """(start, end, high) windows in which NRST has a required level."""
@@ -54,8 +56,10 @@ CYCLE = Schedule(
     settle=[140 * US, None, 450 * US],
     steps=[(150 * US, 200 * US), (320 * US, 321 * US)],
     end=460 * US,
+    trip_ramp=(500 * US, 680 * US),
 )
-SLOWRAMP = Schedule(ramps=[Ramp(0, 1000 * US)], settle=[1140 * US], steps=[], end=1150 * US)
+SLOWRAMP = Schedule(ramps=[Ramp(0, 1000 * US)], settle=[1140 * US], steps=[], end=1150 * US,
+                    trip_ramp=(1190 * US, 1370 * US))
 SCHEDULES = {"cycle": CYCLE, "slowramp": SLOWRAMP}
 SAMPLE = 0.5 * US
 
@@ -73,26 +77,92 @@ def assert_times(record, schedule):
     return found
 
 
-def releases(record, schedule, supply):
-    """For each ramp: the rising decision (BAD falling), the release, and the peak of NRST before it.
+@dataclass
+class Release:
+    passed: float | None   # the rail's crossing of the rising trip point
+    delay: float | None    # release after that crossing
+    peak: float | None     # highest NRST in % of the rail, ramps from 0 V only
+    lag: float | None      # BAD's fall after that crossing
 
-    A ramp without a decision or a release gives None in their place, so that the other ramps are still measured.
+
+def rising_trip(record, schedule):
+    """Rail at which BAD falls through half the rail on the slow rise after the cycle, or None.
+
+    BAD must still read BAD where that rise starts, or the trip lay below it and is not measured.
+    """
+    time, half = record["time"], _half(record)
+    start, end = schedule.trip_ramp
+    if value_at(time, record["bad"], start) < value_at(time, half, start):
+        raise RecordError(f"BAD already reads GOOD at {start / US:g} us, below the slow rise")
+    when = crossing(time, record["bad"], half, rising=False, after=start, before=end)
+    return value_at(time, record["rail"], when) if when is not None else None
+
+
+def releases(record, schedule, supply, rise):
+    """For each ramp: the rail's crossing of the rising trip point rise, the release after it,
+    the peak of NRST from LOW_FROM up to the earliest allowed release, and the comparator's own lag.
+
+    A ramp without a crossing or a release gives None in their place, so that the other ramps are still measured.
     """
     time, half = record["time"], _half(record)
     found = []
     for ramp in schedule.ramps:
-        armed = ramp.time_at(min(0.9, ramp.low + 0.5 * (supply - ramp.low)), supply) if ramp.low < 0.9 else ramp.start
-        decision = crossing(time, record["bad"], half, rising=False, after=armed)
-        release = crossing(time, record["nrst"], half, rising=True, after=decision) if decision is not None else None
+        since = ramp.time_at(LOW_FROM, supply) if ramp.low < LOW_FROM else ramp.start
+        following = min([start for start, _ in schedule.steps if start > ramp.start] + [schedule.end])
+        passed = crossing(time, record["rail"], rise, rising=True, after=ramp.start, before=following)
+        release = crossing(time, record["nrst"], half, rising=True, after=since, before=following)
+        decision = crossing(time, record["bad"], half, rising=False, after=passed) if passed is not None else None
         peak = None
         if ramp.low < LOW_FROM:
-            since = ramp.time_at(LOW_FROM, supply)
-            until = (decision if decision is not None else schedule.end) + RELEASE_MIN
+            until = (passed if passed is not None else schedule.end) + RELEASE_MIN
             share = [100 * level / rail for when, level, rail in zip(time, record["nrst"], record["rail"]) if since <= when <= until]
             if not share:
                 raise RecordError(f"no samples between {since / US:g} and {until / US:g} us")
             peak = max(share)
-        found.append((decision, release - decision if release is not None else None, peak))
+        delay = release - passed if passed is not None and release is not None else None
+        lag = decision - passed if decision is not None else None
+        found.append(Release(passed, delay, peak, lag))
+    return found
+
+
+def _rises(time, values, level, after, before):
+    """Every time between after and before at which values rise through level."""
+    found = []
+    while (when := crossing(time, values, level, rising=True, after=after, before=before)) is not None:
+        found.append(when)
+        # go on from the sample after this crossing, since a later search starts at a segment's end
+        after = next((moment for moment in time if moment > when), math.inf)
+    return found
+
+
+def early_good_margins(record, schedule, supply, rise):
+    """For each ramp from 0 V, the rail at which BIAS_OK rises for good, less the highest rail
+    at which BAD read GOOD before the rail reached the rising trip point, in volts.
+
+    Nothing is judged below LOW_FROM, so a ramp without an early GOOD reading counts from there.
+    """
+    time, rail, half = record["time"], record["rail"], _half(record)
+    found = []
+    for ramp in schedule.ramps:
+        if ramp.low >= LOW_FROM:
+            continue
+        since = ramp.time_at(LOW_FROM, supply)
+        passed = crossing(time, rail, rise, rising=True, after=ramp.start)
+        if passed is None:
+            found.append(None)
+            continue
+        early = any(since <= when < passed and bad < level for when, bad, level in zip(time, record["bad"], half))
+        if not early:
+            top = LOW_FROM
+        elif value_at(time, record["bad"], passed) < value_at(time, half, passed):
+            top = rise
+        else:
+            top = value_at(time, rail, _rises(time, record["bad"], half, since, passed)[-1])
+        if value_at(time, record["bias_ok"], passed) > value_at(time, half, passed):
+            good = (_rises(time, record["bias_ok"], half, since, passed) or [since])[-1]
+        else:
+            good = crossing(time, record["bias_ok"], half, rising=True, after=passed)
+        found.append(value_at(time, rail, good) - top if good is not None else None)
     return found
 
 
@@ -133,15 +203,26 @@ def main(arguments):
         print("cycle: SIGNOFF_VDD is not set to the supply", file=sys.stderr)
         return 2
     try:
-        record = read(arguments[1], NAMES, schedule.end)
+        record = read(arguments[1], NAMES, schedule.trip_ramp[1])
+        rise = rising_trip(record, schedule)
         print(f"cycle: {len(record['time'])} samples read, supply {supply:g} V")
-        figures = [("assert_us", value / US if value is not None else None) for value in assert_times(record, schedule)]
-        for ramp, (decision, delay, peak) in zip(schedule.ramps, releases(record, schedule, supply)):
-            if decision is None or delay is None:
-                print(f"cycle: no {'release' if decision is not None else 'rising decision'} after the ramp at {ramp.start / US:g} us")
-            figures.append(("release_us", delay / US if delay is not None else None))
-            if peak is not None:
-                figures.append(("nrst_peak_pct", peak))
+        figures = [("rise_v", rise)]
+        figures += [("assert_us", value / US if value is not None else None) for value in assert_times(record, schedule)]
+        if rise is None:
+            print("cycle: BAD never falls on the slow rise, so no release can be counted from the rising trip")
+            count = sum(ramp.low < LOW_FROM for ramp in schedule.ramps)
+            figures += [("release_us", None)] * len(schedule.ramps) + [("nrst_peak_pct", None)] * count
+            figures += [("early_good_margin_mv", None)] * count
+        else:
+            for ramp, found in zip(schedule.ramps, releases(record, schedule, supply, rise)):
+                if found.passed is None or found.delay is None:
+                    print(f"cycle: no {'release' if found.passed is not None else 'crossing of the rising trip'} after the ramp at {ramp.start / US:g} us")
+                figures.append(("release_us", found.delay / US if found.delay is not None else None))
+                figures.append(("decision_lag_us", found.lag / US if found.lag is not None else None))
+                if found.peak is not None:
+                    figures.append(("nrst_peak_pct", found.peak))
+            figures += [("early_good_margin_mv", 1e3 * volts if volts is not None else None)
+                        for volts in early_good_margins(record, schedule, supply, rise)]
         figures += [("bias_start_v", volts) for volts in bias_starts(record, schedule, supply)]
         if schedule.steps:
             figures.append(("errors", errors(record, schedule, supply)))

@@ -85,12 +85,20 @@ def main():
     write("garbled.txt", time, rail, known, garble=300)
 
 
-def cycle_record(name, release=40e-6, glitches=(), supply=1.2, dead_after=None):
-    """A monitor that asserts 2 us after each drop and releases a fixed time after its rising decision."""
+def cycle_record(name, release=40e-6, glitches=(), supply=1.2, dead_after=None, lag=4e-6, early_good=None, bias_ok_from=0.8,
+                 rise=1.125):
+    """A monitor whose BAD falls a lag after the rail passes rise, asserts below 1.080 V,
+    and releases a fixed time after BAD's fall; BIAS_OK is high above bias_ok_from, and BAD
+    may read GOOD in an early band of rail voltages on ramps from 0 V."""
     sample = 0.5e-6
     corners = [(0, 0), (10e-6, supply), (150e-6, supply), (151e-6, 1.0), (200e-6, 1.0), (201e-6, supply),
-               (320e-6, supply), (321e-6, 0), (331e-6, 0), (341e-6, supply), (460e-6, supply)]
-    time = [index * sample for index in range(int(round(460e-6 / sample)) + 1)]
+               (320e-6, supply), (321e-6, 0), (331e-6, 0), (341e-6, supply), (460e-6, supply),
+               (461e-6, 1.06), (480e-6, 1.06), (500e-6, 1.10), (680e-6, 1.19)]
+    # sample the ramps from 0 V ten times finer, so that rail levels on them read to about 6 mV
+    fine = [(0, 10e-6), (331e-6, 341e-6)]
+    time = sorted({round(index * sample / 10, 12) for start, stop in fine
+                   for index in range(int(round(start / sample * 10)), int(round(stop / sample * 10)))}
+                  | {round(index * sample, 12) for index in range(int(round(680e-6 / sample)) + 1)})
 
     def rail_at(t):
         for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
@@ -99,24 +107,30 @@ def cycle_record(name, release=40e-6, glitches=(), supply=1.2, dead_after=None):
         return corners[-1][1]
 
     rail = [rail_at(t) for t in time]
-    bad, nrst, bias = [], [], []
-    state, since_good, asserted_at = True, None, None
+    rows = []
+    state, passed, since_good = True, None, None
     for t, volts in zip(time, rail):
-        if state and volts > 1.125 and (dead_after is None or t < dead_after):
-            state, since_good = False, t
+        alive = dead_after is None or t < dead_after
+        if state and passed is None and volts > rise and alive:
+            passed = t
+        if state and passed is not None and t - passed >= lag:
+            state, since_good, passed = False, t, None
         elif not state and volts < 1.080:
-            state, asserted_at = True, t
+            state = True
         released = not state and t - since_good >= release and volts > 0.4
-        bad.append(volts if state else 0.0)
+        early = early_good is not None and early_good[0] < volts < early_good[1] and passed is None
+        bad = volts if state and not early else 0.0
         level = volts if released else 0.0
         for start, stop, height in glitches:
             if start <= t < stop:
                 level = max(level, height * volts)
-        nrst.append(level)
-        alive = dead_after is None or t < dead_after
-        bias.append(0.1 * min(1.0, max(0.0, (volts - 0.5) / 0.2)) if alive else 0.0)
-    lines = [f"{t:.9e} {r:.9e} {n:.9e} {b:.9e} {i:.9e}" for t, r, n, b, i in zip(time, rail, nrst, bad, bias)]
-    (HERE / name).write_text(NOTICE + "time v(vdd) v(nrst) v(bad) v(rs)\n" + "\n".join(lines) + "\n")
+        bias = 0.1 * min(1.0, max(0.0, (volts - 0.5) / 0.2)) if alive else 0.0
+        bias_ok = volts if volts >= bias_ok_from and alive else 0.0
+        cap = 0.0 if state else min(volts, volts * (t - since_good) / (2 * release))
+        rows.append((t, volts, level, bad, bias, bias_ok, cap))
+    lines = [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    header = "time v(vdd) v(nrst) v(xdut.bad) v(xdut.xcore.xbias.rs) v(xdut.bias_ok) v(xdut.xdelay.cap)\n"
+    (HERE / name).write_text(NOTICE + header + "\n".join(lines) + "\n")
     print(f"wrote {name}")
 
 
@@ -126,8 +140,11 @@ def cycle_cases():
     cycle_record("cycle_glitch_small_first.txt", glitches=[(5e-6, 6e-6, 0.05), (12e-6, 13e-6, 0.3)])
     cycle_record("cycle_glitch_large_first.txt", glitches=[(5e-6, 6e-6, 0.3), (12e-6, 13e-6, 0.05)])
     cycle_record("cycle_dead_second_ramp.txt", dead_after=325e-6)
+    cycle_record("cycle_early_good.txt", early_good=(0.5, 0.75))
+    cycle_record("cycle_early_good_late_bias.txt", early_good=(0.5, 0.95), bias_ok_from=0.9)
+    cycle_record("cycle_low_trip.txt", rise=1.09)
     lines = (HERE / "cycle_known.txt").read_text().splitlines(keepends=True)
-    (HERE / "cycle_truncated.txt").write_text("".join(lines[:600]))
+    (HERE / "cycle_truncated.txt").write_text("".join(lines[:900]))
     print("wrote cycle_truncated.txt")
 
 
