@@ -27,7 +27,7 @@ check: test signoff
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) gds
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -58,6 +58,11 @@ crossings: $(STAMP)
 
 clean:
 	rm -rf build
+
+# Comparator core layout, built from its script before every sign-off
+.PHONY: gds
+gds: $(STAMP)
+	$(PYTHON) layout/core.py build/gds
 
 # Block benches at one corner, outside CI
 CORNER ?= tt

@@ -98,39 +98,5 @@ XMI4N BIAS_OK DEAD VSS VSS sg13_lv_nmos w=0.6u l=1u ; DEAD rises with the rail, 
 XMI3P BIAS_OK OK_N BP VDD sg13_lv_pmos w=0.6u l=0.5u
 XMI4P BP DEAD VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 
-* estimated wire loads
-Cw_NBIAS NBIAS VSS 5f
-Cw_PBIAS PBIAS VSS 5f
-Cw_X X VSS 2f
-Cw_RS RS VSS 3f
-Cw_VC VC VSS 2f
-Cw_V1 V1 VSS 1f
-Cw_V2 V2 VSS 1f
-Cw_V3 V3 VSS 1f
-Cw_VM VM VSS 1f
-Cw_DEAD DEAD VSS 2f
-Cw_DU1 DU1 VSS 1f
-Cw_DU2 DU2 VSS 1f
-Cw_DD1 DD1 VSS 1f
-Cw_REPLICA REPLICA VSS 2f
-Cw_RPA1 RPA1 VSS 1f
-Cw_RPA2 RPA2 VSS 1f
-Cw_RPA3 RPA3 VSS 1f
-Cw_RPB1 RPB1 VSS 1f
-Cw_RPB2 RPB2 VSS 1f
-Cw_RPB3 RPB3 VSS 1f
-Cw_RPC1 RPC1 VSS 1f
-Cw_RPC2 RPC2 VSS 1f
-Cw_RPC3 RPC3 VSS 1f
-Cw_RN1 RN1 VSS 1f
-Cw_STRONG STRONG VSS 1f
-Cw_SS1 SS1 VSS 1f
-Cw_SS2 SS2 VSS 1f
-Cw_SS3 SS3 VSS 1f
-Cw_LIVE LIVE VSS 1f
-Cw_GX GX VSS 1f
-Cw_OK_N OK_N VSS 1f
-Cw_BP BP VSS 1f
-Cw_BIAS_OK BIAS_OK VSS 3f
 
 .ends fujrel_bias

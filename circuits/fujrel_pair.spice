@@ -29,12 +29,4 @@ XKO OUT1 DIODE LO VDD sg13_lv_pmos w=8u l=1u ; self-cascode, 50 times the W/L, h
 * It carries about 1.6 nA at the balance (7 nA at fast_hot), and its current stays inside the tail's.
 XCL TAIL OUT1 OUT1 VSS sg13_lv_nmos w=0.15u l=60u ; W/L an eightieth of the inputs', holds OUT1 near 0.8 V at the rising trip
 
-* estimated wire loads
-Cw_tail TAIL VSS 3f
-Cw_int INT VSS 2f
-Cw_inr INR VSS 2f
-Cw_diode DIODE VSS 3f
-Cw_ld LD VSS 2f
-Cw_lo LO VSS 2f
-Cw_out1 OUT1 VSS 5f
 .ends fujrel_pair
