@@ -25,7 +25,7 @@ ITAP 0 tap dc 0 ac 1
 
 .option method=gear reltol=1e-4
 .control
-save vdd tap vref force force_src xdut.top xdut.s140 @vdd[i]
+save vdd tap vref force force_src xdut.top xdut.s95 @vdd[i]
 
 * read the rail
 op
@@ -80,7 +80,7 @@ alter vt2 dc = $rail
 alter vt1 dc = 0
 alter vt0 dc = 0
 ac lin 1 1 1
-let tg_ron_kohm = 1e-3 * mag(v(tap) - v(xdut.s140))
+let tg_ron_kohm = 1e-3 * mag(v(tap) - v(xdut.s95))
 echo "tg_ron_kohm = $&tg_ron_kohm"
 
 * force switch in test mode

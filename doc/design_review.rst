@@ -102,3 +102,57 @@ README's results table.
        slow_cold and 1.32 V comes near 60 us and at fast_hot and 1.2 V near
        27 us.
      - cycle bench at 1.2 and 1.32 V at every corner (row release_rail_span)
+
+Trim scheme
+-----------
+
+The trim reach of the first divider was lopsided: code 4 had four codes above it and
+three below, so a part with an untrimmed trip above about 1.116 V could not be brought
+within 1.080 V +/- 12 mV. The new scheme was reviewed before it was built by one reader
+who had no part in it and who was given only the specification, the plan and the
+proposal. The reader worked the cases by the resistor ratios and ran no simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - At code 0 a part whose untrimmed trip is 1.12 V rises at about 1.216 V,
+       above the tester's 1.2 V supply. A sweep that starts at 1.2 V finds the
+       part still BAD and measures no falling trip.
+     - serious
+     - The trim search brings the rail to 1.32 V, the top of the regulated
+       rail, before each code's falling ramp. The tester procedure, which is
+       not built yet, must measure code 4 first and choose among the
+       neighbouring codes, and must return FORCE above the rising trip before
+       a code is changed.
+     - trim bench (trip_fall_trimmed); tester procedure run (not built yet)
+   * - The proposal's 180 units with code 4 at 100 leave +7.4 mV at an
+       untrimmed trip of 1.12 V, over the stretch's 8 mV once the other after-trim
+       terms are added.
+     - minor
+     - 171 units of about 14.0 kohm, code 4 at 95 units, taps at 91 to 98 and a
+       7-unit hysteresis segment. The worst residual by the ratios is 5.9 mV
+       over the whole 1.04 to 1.12 V window.
+     - trim reach test in tests/test_trim.py; trim bench
+   * - The proposal's code table had code 5 at 1.0680 V (it is 1.0693 V) and
+       called the step a uniform 10.8 mV.
+     - minor
+     - The step is given as a range, 10.3 to 11.6 mV of trip.
+     - trim reach test
+   * - Code 7 leaves less overdrive on the 1.2 to 1.0 V step, and the assert
+       delay is judged at code 4 only.
+     - minor
+     - A row of the project's own configuration runs the power cycle at code 7
+       at every corner.
+     - cycle bench at code 7 (row assert_code7)
+   * - A measurement that computes its expected trips from the divider's unit
+       counts would move with a wrong tap and hide it.
+     - minor
+     - The trim figures come from the waveforms only. The unit counts, read
+       from the divider's netlist, place each code's ramp window and feed the
+       reach test.
+     - trim bench, tests/test_trim.py
