@@ -22,21 +22,24 @@ def rows(report):
         yield f"| {item['name']} | {status} | {text.replace('|', '/')} |"
 
 
-def main(report_path, readme_path, run_name):
-    report = json.loads(Path(report_path).read_text())
-    print(f"results: {report['name']} verdict {report['verdict']}")
-    lines = [START, "", f"Figures of {run_name}, on the schematic (no block is drawn yet). Verdict: {report['verdict']}.", "",
-             "| Row | Status | Figure, limit and corner |", "|---|---|---|", *rows(report), "", END]
+def main(readme_path, run_name, *report_paths):
+    lines = [START, "", f"Figures of {run_name}. In every row the pair and the bias are simulated from their extracted layouts, and the other blocks from their schematics.", ""]
+    for report_path in report_paths:
+        report = json.loads(Path(report_path).read_text())
+        print(f"results: {report['name']} verdict {report['verdict']}")
+        lines += [f"Configuration {report['name']}, verdict {report['verdict']}:", "",
+                  "| Row | Status | Figure, limit and corner |", "|---|---|---|", *rows(report), ""]
+    lines.append(END)
     readme = Path(readme_path)
     text = readme.read_text()
     if START not in text or END not in text:
         sys.exit(f"{readme}: no place for the results table")
     text = text[:text.index(START)] + "\n".join(lines) + text[text.index(END) + len(END):]
     readme.write_text(text)
-    print(f"results: wrote {len(lines) - 8} rows into {readme}")
+    print(f"results: wrote the tables of {len(report_paths)} configurations into {readme}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 scripts/results_table.py REPORT_JSON README RUN_NAME")
+    if len(sys.argv) < 4:
+        sys.exit("usage: python3 scripts/results_table.py README RUN_NAME REPORT_JSON [REPORT_JSON ...]")
     main(*sys.argv[1:])

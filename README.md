@@ -18,7 +18,30 @@ The comparator amplifies with a stacked three-transistor gain stage and its dc-c
      │TRIM[2:0]  │TEST_EN          └──── NBIAS, PBIAS from bias (beta multiplier) ─┴───────┘
 ```
 
-The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/ and carries its own estimated wire loads.
+The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/. The pair and the bias are drawn by layout/core.py and simulated from their extraction. The other blocks are schematics with their own estimated wire loads.
+
+The divider is 171 equal rhigh units of 14.0 kohm. Codes 0 to 7 tap 91 to 98 units above VSS, so code 4 falls at 0.6 x 171 / 95 = 1.080 V, and the bottom 7 units, bypassed while BAD, give 34 to 44 mV of hysteresis by the ratios. The eight codes bring any untrimmed trip point from 1.04 to 1.12 V within 5.9 mV of 1.080 V by the ratios (tests/test_trim.py).
+
+## Current budget
+
+Measured by the supply bench at tt after release, on the schematic at commit 16ae5eb (each block fed through its own ammeter).
+
+| Block | Budget | Measured |
+|---|---|---|
+| divider | 0.50 uA | 0.476 uA |
+| pair | 0.53 uA | 0.521 uA |
+| stack | 0.40 uA | 0.201 uA (0.296 uA while BAD) |
+| bias | 0.37 uA | 0.356 uA |
+| Schmitt trigger and delay | 0.20 uA | 0.002 uA |
+| total | 2.00 uA | 1.557 uA, against the limit of 4 uA |
+
+The pair takes 0.03 uA of the bias's share, because its cascoded inputs raise the tail node and the tail units carry about 4 % more than their mirror.
+
+## Layout
+
+![The pair and the bias as drawn](doc/core_layout.png)
+
+layout/core.py draws the pair and the bias from the kit's PCells with straight tracks of its own, and `make gds` writes them to build/gds. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, the bias's 1 to 4 pair is a centroid row (dummy, A A B A A, dummy) and its 18 rppd units lie in one row with a dummy at each end. signoff/core.toml judges DRC, LVS, extraction and one row a cell. The stack is not drawn yet.
 
 ## Results
 
@@ -67,7 +90,7 @@ SIGNOFF OPEN means that everything that fails stands in signoff/pending. The two
 | VREF | analog in | 0.6 V reference through 10 kohm, which follows VDD until it reaches 0.6 V |
 | FORCE | analog in | divider input in test mode; the tester senses the pin's voltage |
 | TEST_EN | digital in | test mode, active high; driven by the test logic once it exists |
-| TRIM2, TRIM1, TRIM0 | digital in | trim code, 100 is mid code 4 (1.080 V); higher codes lower the trip point by about 8 mV a step |
+| TRIM2, TRIM1, TRIM0 | digital in | trim code, 100 is mid code 4 (1.080 V); higher codes lower the trip point by 10.3 to 11.6 mV a step, from 1.1275 V at code 0 to 1.0469 V at code 7 |
 | NRST | digital out | active-low reset, push-pull, 1 pF load |
 | TOUT | digital out | comparator decision in test mode (1 = rail good), low otherwise, 1 pF load |
 
@@ -78,9 +101,9 @@ The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and
 On a fresh machine two commands do all the set-up:
 
     make cycle      # simulates the whole monitor through the power cycle at tt and writes doc/cycle_tt.png
-    make check      # runs the Python tests and signoff run on every configuration in signoff/
+    make check      # runs the Python tests, builds the layouts and runs signoff run on every configuration in signoff/
 
-`make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
+Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at six crossings outside the three corners and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
 
 ![VDD and NRST through the power cycle at tt](doc/cycle_tt.png)
 
@@ -96,11 +119,11 @@ The plot comes from `make cycle` at commit 4de58ba, on the schematic.
 | trim | the falling trip point at all eight codes in one ngspice process a sample, and the code nearest 1.080 V (fujrel/trim.py) | error_mv, code |
 | noise | balance found by a DC sweep of the rail with the hysteresis held at GOOD, then .noise over 10 Hz to 1 MHz | rail_uv, dc_gain_db, gain_peak_db |
 | loop | loop gain of the dc-control loop at that balance, opened at M3's gate | pm_deg, crossover_hz |
-| cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, measured by fujrel/cycle.py | assert_us, release_us, nrst_peak_pct, bias_start_v, errors |
-| slowramp | 1 ms ramp from 0 V | release_us, nrst_peak_pct, bias_start_v |
+| cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, then a 0.5 mV/us rise from 1.10 V that finds the rising trip point, measured by fujrel/cycle.py | rise_v, assert_us, release_us, decision_lag_us, nrst_peak_pct, bias_start_v, early_good_margin_mv, errors |
+| slowramp | 1 ms ramp from 0 V, then the same slow rise | rise_v, release_us, nrst_peak_pct, bias_start_v, early_good_margin_mv |
 | tester | FORCE sweep in test mode at a 1.2 V supply against a rail sweep, both read at the pin | error_mv |
-| supply | supply current after release, held at 1.0 V, and in test mode below the trip | idle_ua, bad_ua, test_ua |
+| supply | supply current after release, held at 1.0 V, and in test mode below the trip, with each block's share | idle_ua, bad_ua, test_ua |
 | brownout | rail held at 1.0 to 0.4 V in 0.1 V steps, each entered from the full rail | errors, nrst_peak_pct |
 | testdown | power-down in test mode, then a second ramp | nrst_peak_pct, cap_mv |
 
-The figures of the power cycle use the comparator's own rising decision (BAD falling through half the rail) as the rising trip. A figure that cannot be found is printed as nan, so that its row fails. Open items, with their reasons, are in signoff/pending. The findings of the design review and the bench that covers each are in doc/design_review.rst, and the failures met during design in doc/design_notes.md.
+The release is counted from the rail's crossing of the rising trip point, which each power-cycle run measures on its own slow rise, so the comparator's lag at power-up (decision_lag_us) counts against the release. early_good_margin_mv is the rail at which BIAS_OK rises less the top of any band in which BAD reads GOOD before the rail reaches the trip, so that the release cannot start early. A figure that cannot be found is printed as nan, so that its row fails. Open items, with their reasons, are in signoff/pending. The findings of the design review and the bench that covers each are in doc/design_review.rst, and the failures met during design in doc/design_notes.md.

@@ -105,3 +105,43 @@ Fix: BIAS_OK is pulled low through an NMOS driven by DEAD, the NAND's PMOS are w
 ## Timestep too small at the release edge
 Cause: the 0.13 um squaring inverter on the slow edge of the threshold inverter.
 Fix: 0.5 um devices and 20 fF cap_cmim on the threshold inverter's output. The Schmitt trigger's inner nodes between its 0.13 um devices now carry 5 fF of estimated wire load, where 1 fF let the decision edge stall.
+
+## Runs stopped with "Timestep too small" at the decision edge
+Cause: the PSP model, loaded through OSDI, limits no Newton iterate. After a failed step ngspice cuts the step and starts again from the failed iterate, so one far-off iterate at the start of the Schmitt trigger's regenerative edge (SB leaving 0 V while OUT2 passes mid-rail) failed every retry down to a step of 1.25e-19 s, an eighth of delmin. The node that ngspice names is only the first of its list.
+Fix: trtol=1 in the [spice] options, which tightens the step control and loosens no tolerance. A run of the stalling decks at commit 017f10c gave these counts: the options of that commit stalled 6 of 28 runs (three trim samples, the tester bench at tt, the trip bench at code 0 at slow_cold); trtol=1 stalled none of 84 (the six stalls, all ten trim samples at every code, the trip and cycle benches at tt), moved the trim figures by 0.03 mV at most and cost 1.3 to 3.5 times the run time. A 10 ns maximum step also cured the 28 runs at 5 to 19 times the cost, and a 30 ns step made a new stall. Earlier attempts that did not cure it were Gear with maxord=2, itl4=100 and chgtol=1e-16, the trapezoidal method, rail decoupling, a smooth bench reference, pin capacitance and 5 fF on the Schmitt's inner nodes. The last sign-off run shows whether any run stopped (see the README's results).
+
+## Release counted from BAD's edge
+Cause: the release figure started at BAD's falling edge, which hides the comparator's own lag at power-up (about 4 us at tt on the 10 us ramp).
+Fix: the release counts from the rail's crossing of the rising trip point. The cycle and slowramp benches measure that trip point in the same run, on a 0.5 mV/us rise from 1.10 V after the cycle, and print the lag as decision_lag_us.
+
+## DC sweep for the rising trip point stalled at the fold
+Cause: a DC sweep of the rail upwards from 1.0 V follows the BAD branch of the bistable monitor up to the fold, where no operating point near the last one exists. At tt it needed gmin stepping at every point, took 29 minutes, and stopped at 1.1255 V with "Timestep too small" in the transient operating point.
+Fix: the slow transient rise after the cycle, which costs about 50 % more simulated time and passes the fold as an ordinary decision edge.
+
+## Trim reach lopsided
+Cause: code 4 tapped 140 of 252 units with four codes above it and three below, so code 7 fell at 1.0573 V by the ratios and a part whose untrimmed trip lay above about 1.116 V had no code within 1.080 V +/- 12 mV.
+Fix: 171 equal units of 14.0 kohm with code 4 at 95 units and taps at 91 to 98. By the ratios the worst residual over 1.04 to 1.12 V is 5.90 mV.
+
+## Trip ramps could not reach code 0's rising trip
+Cause: the trip bench and the trim search started their ramps at the corner's supply, and at code 0 a part with a high untrimmed trip rises above 1.2 V, so it started BAD and measured nothing.
+Fix: both bring the rail to 1.32 V, the top of the regulated rail, before each falling ramp, and the trim windows scale with each code's own trip point.
+
+## Bench parameters given as one comma list
+Cause: `--at trim2=0,trim1=1,trim0=1` is read as a sweep of trim2, which gave a wrong code without an error.
+Fix: one --at a parameter, and rows use `at = { trim2 = 0, trim1 = 0, trim0 = 0 }`.
+
+## LVS of the drawn cells refused the estimated wire loads
+Cause: the pair's and the bias's schematics kept their Cw_ capacitors, which LVS counts as ideal elements that no layout holds.
+Fix: drawn cells lose their estimated wire loads. Their wiring now comes from extraction (184 fF in the pair and 605 fF in the bias).
+
+## Extraction delays BIAS_OK
+Cause: 19 to 80 fF of extracted wiring on the detector's weak nodes (STRONG, REPLICA, PBIAS, DEAD), against 1 to 5 fF estimated, makes BIAS_OK rise 55 to 70 mV of rail later on the 10 us ramp (1.030, 1.022 and 1.136 V at tt, slow_cold and fast_hot against 0.970, 0.957 and 1.066 V on the schematic). Moving those nets into neighbouring rows and widening the track pitch did not move it.
+Fix: none yet. The release rows and early_good_margin judge its effect.
+
+## Dummy rows and notched n-wells failed DRC
+Cause: each device row had its own n-well and ntap, which left notches (NW.b, NBL.b).
+Fix: one n-well rectangle a well region, with tie strips across the whole cell.
+
+## Pair gain low at fast_hot
+Cause: with OUT1 at the stack's 0.5 V threshold the input drain INT sits near 0.46 V, so the cascode XCT has about 40 mV across it and works near triode. Its gain is 22.6 dB at fast_hot on the extracted cell against 36.8 dB at tt, and it is steep in the OUT1 level.
+Fix: none yet. The cell's own row holds it at 20 dB at least, and the whole chain's rows are judged with it.
