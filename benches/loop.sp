@@ -21,10 +21,9 @@ XDIV vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
 XBIAS vdd 0 nbias pbias bias_ok fujrel_bias
 XPAIR vdd 0 tap vref nbias out1 fujrel_pair
 
-* break the loop at M3's gate, closed at DC only
-XGAIN vdd 0 out1 pbias gate3 mid out2 fujrel_stack_gain
-XLOOP vdd 0 mid pbias gate3_return fujrel_stack_loop
-Lbreak gate3_return gate3 1e9
+* break the loop between the sense output and M3's gate, closed at DC only
+XSTACK vdd 0 out1 nbias pbias out2 loop gate3 fujrel_stack
+Lbreak loop gate3 1e9
 Cinject gate3 inject 1
 Vinject inject 0 dc 0 ac 1
 
@@ -36,7 +35,7 @@ Ctout tout 0 1p
 .option method=gear reltol=1e-4
 
 .control
-save vdd out2 mid gate3
+save vdd out2 xstack.mid gate3
 
 * find the balance, coarse then in 10 uV steps, each sweep falling from the GOOD side
 * The first point of a sweep needs an operating point of its own, which converges more easily with OUT2 high.
@@ -77,22 +76,35 @@ echo "rail_v = $&rail_balance"
 
 * settle at the balance
 * Tighten the tolerance here only, because at 70 dB of gain the default leaves OUT2 off by tenths of a volt, and the sweeps converge badly at slow_cold with it tight.
+* A failed operating point falls back to a transient one that leaves the loop unsettled and OUT2 near the rail.
+* Step the rail a few microvolts either side until OUT2 sits near mid-rail, and if it never does, the unset rail_op voids the run.
+set balance = "$&rail_balance"
 option reltol=1e-6
-alter Vrail dc = $&rail_balance
-op
+foreach offset 0 5u -5u 10u -10u 20u -20u
+  let trial = $balance + $offset
+  set trial = "$&trial"
+  alter Vrail dc = $trial
+  op
+  if abs(v(out2) - 0.5 * v(vdd)) lt 0.2 * v(vdd)
+    set rail_op = "$trial"
+    break
+  end
+  echo "OUT2 is off mid-rail at $trial V"
+end
+echo "rail_op_v = $rail_op"
 let out2_v = v(out2)
-let mid_v = v(mid)
+let mid_v = v(xstack.mid)
 let gate3_v = v(gate3)
-let m3_na = 1e9 * abs(@n.xgain.xm3.nsg13_lv_pmos[ids])
+let m3_na = 1e9 * abs(@n.xstack.xm3.nsg13_lv_pmos[ids])
 echo "out2_v = $&out2_v"
 echo "mid_v = $&mid_v"
 echo "gate3_v = $&gate3_v"
 echo "m3_na = $&m3_na"
 
 * measure the loop gain from the injection
-save gate3 gate3_return mid
+save gate3 loop xstack.mid
 ac dec 20 1 100meg
-let loop_gain = -v(gate3_return) / v(gate3)
+let loop_gain = -v(loop) / v(gate3)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
 meas ac low_db find loop_db at=1
@@ -103,7 +115,7 @@ echo "pm_deg = $&pm_deg"
 
 * find the MID pole, where the path from M3's gate to MID lags by 45 degrees
 * Take the phase, not the magnitude, because the OUT2 pole and its zero make a shallow step far below it.
-let plant_lag = 180 - 180 / pi * cph(v(mid) / v(gate3))
+let plant_lag = 180 - 180 / pi * cph(v(xstack.mid) / v(gate3))
 meas ac mid_pole_hz when plant_lag=45 rise=1
 .endc
 .end

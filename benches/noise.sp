@@ -27,7 +27,7 @@ Ctout tout 0 1p
 .option method=gear reltol=1e-4
 
 .control
-save vdd out2 tap xcore.xstack.gate3 xcore.xstack.mid
+save vdd out2 tap xcore.gate3 xcore.xstack.mid
 
 * find the balance, coarse then in 10 uV steps, each sweep falling from the GOOD side
 * The first point of a sweep needs an operating point of its own, which converges more easily with OUT2 high.
@@ -72,7 +72,7 @@ option reltol=1e-6
 alter Vrail dc = $&rail_balance
 op
 let out2_v = v(out2)
-let gate3_v = v(xcore.xstack.gate3)
+let gate3_v = v(xcore.gate3)
 let mid_v = v(xcore.xstack.mid)
 echo "out2_v = $&out2_v"
 echo "gate3_v = $&gate3_v"

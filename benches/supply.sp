@@ -17,7 +17,7 @@ Vschmitt vdd vdd_schmitt 0
 Vdelay vdd vdd_delay 0
 XDIV vdd_divider 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
 XPAIR vdd_pair 0 tap vref nbias out1 fujrel_pair
-XSTACK vdd_stack 0 out1 nbias pbias out2 fujrel_stack
+XSTACK vdd_stack 0 out1 nbias pbias out2 gate3 gate3 fujrel_stack
 XBIAS vdd_bias 0 nbias pbias bias_ok fujrel_bias
 XSCHMITT vdd_schmitt 0 out2 test_en bad tout fujrel_schmitt
 XDELAY vdd_delay 0 bad test_en bias_ok pbias nrst fujrel_delay

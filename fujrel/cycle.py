@@ -56,10 +56,10 @@ CYCLE = Schedule(
     settle=[140 * US, None, 450 * US],
     steps=[(150 * US, 200 * US), (320 * US, 321 * US)],
     end=460 * US,
-    trip_ramp=(500 * US, 680 * US),
+    trip_ramp=(492 * US, 752 * US),
 )
 SLOWRAMP = Schedule(ramps=[Ramp(0, 1000 * US)], settle=[1140 * US], steps=[], end=1150 * US,
-                    trip_ramp=(1190 * US, 1370 * US))
+                    trip_ramp=(1182 * US, 1442 * US))
 SCHEDULES = {"cycle": CYCLE, "slowramp": SLOWRAMP}
 SAMPLE = 0.5 * US
 

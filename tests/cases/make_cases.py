@@ -86,19 +86,19 @@ def main():
 
 
 def cycle_record(name, release=40e-6, glitches=(), supply=1.2, dead_after=None, lag=4e-6, early_good=None, bias_ok_from=0.8,
-                 rise=1.125):
-    """A monitor whose BAD falls a lag after the rail passes rise, asserts below 1.080 V,
+                 rise=1.125, fall=1.080):
+    """A monitor whose BAD falls a lag after the rail passes rise, asserts below fall,
     and releases a fixed time after BAD's fall; BIAS_OK is high above bias_ok_from, and BAD
     may read GOOD in an early band of rail voltages on ramps from 0 V."""
     sample = 0.5e-6
     corners = [(0, 0), (10e-6, supply), (150e-6, supply), (151e-6, 1.0), (200e-6, 1.0), (201e-6, supply),
                (320e-6, supply), (321e-6, 0), (331e-6, 0), (341e-6, supply), (460e-6, supply),
-               (461e-6, 1.06), (480e-6, 1.06), (500e-6, 1.10), (680e-6, 1.19)]
+               (461e-6, 1.00), (480e-6, 1.00), (492e-6, 1.06), (752e-6, 1.19)]
     # sample the ramps from 0 V ten times finer, so that rail levels on them read to about 6 mV
     fine = [(0, 10e-6), (331e-6, 341e-6)]
     time = sorted({round(index * sample / 10, 12) for start, stop in fine
                    for index in range(int(round(start / sample * 10)), int(round(stop / sample * 10)))}
-                  | {round(index * sample, 12) for index in range(int(round(680e-6 / sample)) + 1)})
+                  | {round(index * sample, 12) for index in range(int(round(752e-6 / sample)) + 1)})
 
     def rail_at(t):
         for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
@@ -115,7 +115,7 @@ def cycle_record(name, release=40e-6, glitches=(), supply=1.2, dead_after=None, 
             passed = t
         if state and passed is not None and t - passed >= lag:
             state, since_good, passed = False, t, None
-        elif not state and volts < 1.080:
+        elif not state and volts < fall:
             state = True
         released = not state and t - since_good >= release and volts > 0.4
         early = early_good is not None and early_good[0] < volts < early_good[1] and passed is None
@@ -142,7 +142,7 @@ def cycle_cases():
     cycle_record("cycle_dead_second_ramp.txt", dead_after=325e-6)
     cycle_record("cycle_early_good.txt", early_good=(0.5, 0.75))
     cycle_record("cycle_early_good_late_bias.txt", early_good=(0.5, 0.95), bias_ok_from=0.9)
-    cycle_record("cycle_low_trip.txt", rise=1.09)
+    cycle_record("cycle_low_trip.txt", rise=1.03, fall=1.01)
     lines = (HERE / "cycle_known.txt").read_text().splitlines(keepends=True)
     (HERE / "cycle_truncated.txt").write_text("".join(lines[:900]))
     print("wrote cycle_truncated.txt")

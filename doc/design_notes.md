@@ -145,3 +145,23 @@ Fix: one n-well rectangle a well region, with tie strips across the whole cell.
 ## Pair gain low at fast_hot
 Cause: with OUT1 at the stack's 0.5 V threshold the input drain INT sits near 0.46 V, so the cascode XCT has about 40 mV across it and works near triode. Its gain is 22.6 dB at fast_hot on the extracted cell against 36.8 dB at tt, and it is steep in the OUT1 level.
 Fix: none yet. The cell's own row holds it at 20 dB at least, and the whole chain's rows are judged with it.
+
+## Limit cycle of the dc-control loop in GOOD
+Cause: with OUT1 low, M1 and M2 are off, so MID has only its capacitance and the loop is two integrators. MID swung 0.17 to 0.38 V at about 125 kHz at slow_cold.
+Fix: a tie device from MID to the replica level REP (w=2u l=12u, gate on the replica's gate), which carries no current once MID sits at REP and tracks M2 over the corners. MID now settles to microvolts in both holds of the settle bench.
+
+## Phase margin stuck near 64 degrees whatever Cf
+Cause: the OUT2 pole and zero fell near the crossover, from a few kHz cold to about 50 kHz hot, so a larger Cf never cleared them. The MID pole itself cost only about 2 degrees.
+Fix: the tie's conductance at MID flattens that step. Cf is then 7.5u x 7.5u (about 84 fF) to hold the crossover at 66 to 110 kHz, because a lower crossover raised gain_peak_db at fast_hot. A 150 fF capacitor on OUT2 was tried first and made the margin worse (51 to 57 degrees).
+
+## Tie raised the stack's current while BAD
+Cause: the tie pulls REP towards the low MID, so the sense pair no longer steers fully and the fold branches conduct 40 to 60 nA more.
+Fix: the sense pair's tail is a quarter unit (four units in series). The stack draws 291 nA while BAD at tt and 409 nA at fast_hot with its 1.32 V rail (414 nA before), against a 0.40 uA budget at 1.2 V.
+
+## Settle window caught the delay cell
+Cause: the end of the delay capacitor's charge kicks PBIAS, which moved MID by 1.3 mV at tt when the GOOD hold began right after the ramp.
+Fix: the GOOD hold starts at 150 us, after the release.
+
+## Trip ramp above code 7's rising trip
+Cause: the power cycle's slow rise for the rising trip point started at 1.10 V after a drop to 1.06 V, but code 7 falls at about 1.045 V and rises at about 1.084 V, so the part never asserted and the measurement failed at code 7.
+Fix: the drop goes to 1.00 V and the slow rise starts at 1.06 V.
