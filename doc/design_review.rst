@@ -156,3 +156,69 @@ proposal. The reader worked the cases by the resistor ratios and ran no simulati
        from the divider's netlist, place each code's ramp window and feed the
        reach test.
      - trim bench, tests/test_trim.py
+
+Review of the first transistor design
+-------------------------------------
+
+These findings came from reading the netlists and running the benches on a clean
+clone and at crossings outside the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Runs stop with "Timestep too small" at the Schmitt trigger's decision
+       edge (three trim samples, the tester bench at tt, the trip bench at
+       code 0 at slow_cold).
+     - serious
+     - trtol=1 in the [spice] options, which tightens the step control.
+     - every row of the sign-off run; trip_fall_trimmed and tester_match
+   * - The dc-control loop keeps 62.2 deg at fast_hot and falls below 60 deg
+       at crossings, and it limit-cycles in the GOOD state far from the trip.
+     - serious
+     - A tie from MID to the replica level, a quarter-unit sense tail and a
+       smaller Cf. The stack is one flat cell with a LOOP and GATE3 port pair
+       for the loop break.
+     - dcc_phase_margin, dcc_phase_margin_ranges, stack_settle;
+       ``make crossings``. The extracted stack is not drawn yet.
+   * - ``make check`` stops on a distribution's python3, which refuses pip.
+     - minor
+     - Python packages go into build/venv, and .ci/run installs python3-venv.
+     - .ci/run on a clean clone
+   * - The pair draws 0.52 uA against its 0.5 uA budget.
+     - minor
+     - 0.03 uA of the bias's share moves to the pair in the README's budget
+       table. The supply bench prints each block's current.
+     - supply bench (each block's current at tt)
+   * - The power-cycle plot shows only VDD and NRST, under its legend.
+     - minor
+     - A second panel with the timing capacitor and BIAS_OK, BAD in the first,
+       legends outside the traces.
+     - ``make cycle``
+   * - The trim reach is lopsided, so a part above about 1.116 V untrimmed has
+       no code within 1.080 V +/- 12 mV.
+     - serious
+     - The divider of the trim scheme above.
+     - tests/test_trim.py (reach by the ratios), trip_fall_trimmed
+   * - Hysteresis is judged at code 4 only, and code 0 gave 57.2 mV at
+       slow_cold.
+     - minor
+     - A 7-unit hysteresis segment in the new divider.
+     - hysteresis_code0, hysteresis_code7
+   * - The release is counted from BAD's edge, which hides about 4 us of the
+       comparator's lag at power-up.
+     - serious
+     - The release counts from the rail's crossing of the rising trip point,
+       measured in the same run.
+     - release_ramp_10u, release_ramp_1m, release_rail_span;
+       tests/test_cycle.py
+   * - At ss, 85 C, 1.2 V with bcs passives BAD reads GOOD from a 0.51 V to a
+       0.944 V rail on the 10 us ramp, about 40 mV below BIAS_OK's rise.
+     - minor
+     - A row holds the margin between BIAS_OK's rise and the top of any early
+       GOOD band at 20 mV at least.
+     - early_good_margin; cycle bench at ss_hot_bcs in ``make crossings``

@@ -79,7 +79,7 @@ Figures of the sign-off run of commit 065cdfa in a clean clone (.ci/run on 8 cor
 
 <!-- end of results -->
 
-SIGNOFF OPEN means that everything that fails stands in signoff/pending. The two rows that ngspice's decision-edge stall leaves unmeasured (trip_fall_trimmed and tester_match) stand in signoff/pending with the figures of the runs that completed, as do the rows of the model and the logic, which are not built yet. The stretch row of noise is met at 43 to 99 uV rms against 150.
+SIGNOFF OPEN means that everything that fails stands in signoff/pending. Open now are the stack's layout and its row in signoff/core.toml, the Verilog-A model and its agreement row, and the test logic with its bench and flow rows, the tester procedure and the datasheet, none of which is built yet.
 
 ## Ports
 
@@ -103,7 +103,7 @@ On a fresh machine two commands do all the set-up:
     make cycle      # simulates the whole monitor through the power cycle at tt and writes doc/cycle_tt.png
     make check      # runs the Python tests, builds the layouts and runs signoff run on every configuration in signoff/
 
-Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at six crossings outside the three corners and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
+Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at six crossings outside the three corners on the schematics (the pair and the bias without wire loads there) and records the results, failures too, in runs/crossings.txt. The records of `make stack-ac` and `make cf-sweep` in runs/ predate the stack's tie device and are not current. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
 
 ![VDD and NRST through the power cycle at tt](doc/cycle_tt.png)
 
