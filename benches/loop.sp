@@ -95,11 +95,9 @@ echo "rail_op_v = $rail_op"
 let out2_v = v(out2)
 let mid_v = v(xstack.mid)
 let gate3_v = v(gate3)
-let m3_na = 1e9 * abs(@n.xstack.xm3.nsg13_lv_pmos[ids])
 echo "out2_v = $&out2_v"
 echo "mid_v = $&mid_v"
 echo "gate3_v = $&gate3_v"
-echo "m3_na = $&m3_na"
 
 * measure the loop gain from the injection
 save gate3 loop xstack.mid

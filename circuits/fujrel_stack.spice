@@ -30,7 +30,7 @@ XMR1C MR1B GATE_REP VSS VSS sg13_lv_nmos w=0.3u l=40u
 * With OUT1 low, M1 and M2 are off and MID has no conductance of its own, so the loop sees two integrators and
 * limit-cycles. This channel holds MID at REP there, and damps the OUT2 pole and zero that MID sees at the trip.
 * It carries no current once MID sits at REP, and its gate on GATE_REP makes it track M2 over the corners.
-XTIE MID GATE_REP REP VSS sg13_lv_nmos w=2u l=12u ; two thirds of the replica's M2, about 1 uS at the trip
+XTIE MID GATE_REP REP VSS sg13_lv_nmos w=5u l=12u ; wide, so the loop's DC gain is 7 to 13 dB and it crosses over below the OUT2 step
 
 * sense pair and tail
 XTS1 TAIL PBIAS TS1 VDD sg13_lv_pmos w=2u l=4u ; four units in series, a quarter of the current
@@ -52,19 +52,4 @@ XPMO LOOP MIRROR VDD VDD sg13_lv_pmos w=2u l=4u
 XRF LOOP CF_TOP VSS rsil w=0.5u l=100u ; 200 squares
 XCF CF_TOP VDD cap_cmim w=7.5u l=7.5u ; about 84 fF to VDD
 
-* estimated wire loads
-Cw_mid MID VSS 3f
-Cw_source3 SOURCE3 VSS 2f
-Cw_out2 OUT2 VSS 3f
-Cw_gate_rep GATE_REP VSS 2f
-Cw_rep REP VSS 3f
-Cw_tail TAIL VSS 2f
-Cw_ts1 TS1 VSS 1f
-Cw_ts2 TS2 VSS 1f
-Cw_ts3 TS3 VSS 1f
-Cw_drain_a DRAIN_A VSS 2f
-Cw_drain_b DRAIN_B VSS 2f
-Cw_mirror MIRROR VSS 2f
-Cw_loop LOOP VSS 3f
-Cw_gate3 GATE3 VSS 3f
 .ends fujrel_stack

@@ -182,9 +182,11 @@ clone and at crossings outside the three corners.
      - serious
      - A tie from MID to the replica level, a quarter-unit sense tail and a
        smaller Cf. The stack is one flat cell with a LOOP and GATE3 port pair
-       for the loop break.
-     - dcc_phase_margin, dcc_phase_margin_ranges, stack_settle;
-       ``make crossings``. The extracted stack is not drawn yet.
+       for the loop break. On the drawn stack the tie is 5u wide, which holds
+       71 deg at ff, -20 C with wcs passives.
+     - dcc_phase_margin, dcc_phase_margin_ranges, stack_settle on the drawn
+       stack; stack_phase_margin (65 deg at least) in signoff/core.toml;
+       ``make crossings`` on the schematics.
    * - ``make check`` stops on a distribution's python3, which refuses pip.
      - minor
      - Python packages go into build/venv, and .ci/run installs python3-venv.

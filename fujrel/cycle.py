@@ -38,14 +38,20 @@ class Schedule:
     end: float             # end of the judged cycle
     trip_ramp: tuple       # (start, end) of the slow rise after it that finds the rising trip point
 
+    def low_from(self, ramp, supply):
+        """When NRST must be low on a ramp: from the rail's crossing of LOW_FROM, or from the ramp's start."""
+        return ramp.time_at(LOW_FROM, supply) if ramp.low < LOW_FROM else ramp.start
+
+    def following(self, ramp):
+        """The start of the first drop after a ramp, or the end of the cycle."""
+        return min([start for start, _ in self.steps if start > ramp.start] + [self.end])
+
     def required(self, supply):
         """(start, end, high) windows in which NRST has a required level."""
         windows = []
         for ramp in self.ramps:
-            low_from = ramp.time_at(LOW_FROM, supply) if ramp.low < LOW_FROM else ramp.start
-            windows.append((low_from, ramp.time_at(RISE_LOW, supply) + RELEASE_MIN, False))
-            following = min([start for start, _ in self.steps if start > ramp.start] + [self.end])
-            windows.append((ramp.time_at(RISE_HIGH, supply) + RELEASE_MAX, following, True))
+            windows.append((self.low_from(ramp, supply), ramp.time_at(RISE_LOW, supply) + RELEASE_MIN, False))
+            windows.append((ramp.time_at(RISE_HIGH, supply) + RELEASE_MAX, self.following(ramp), True))
         for start, end in self.steps:
             windows.append((start + ASSERT_MAX, end, False))
         return windows
@@ -107,8 +113,7 @@ def releases(record, schedule, supply, rise):
     time, half = record["time"], _half(record)
     found = []
     for ramp in schedule.ramps:
-        since = ramp.time_at(LOW_FROM, supply) if ramp.low < LOW_FROM else ramp.start
-        following = min([start for start, _ in schedule.steps if start > ramp.start] + [schedule.end])
+        since, following = schedule.low_from(ramp, supply), schedule.following(ramp)
         passed = crossing(time, record["rail"], rise, rising=True, after=ramp.start, before=following)
         release = crossing(time, record["nrst"], half, rising=True, after=since, before=following)
         decision = crossing(time, record["bad"], half, rising=False, after=passed) if passed is not None else None

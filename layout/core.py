@@ -215,13 +215,16 @@ class Layout:
         self.y -= 3.3
 
     # Join each net's tracks with a vertical Metal3 spine, the first net nearest the devices
-    def spines(self, order):
-        for n, net in enumerate(order):
-            x = -3.0 - n * SPINE_PITCH
+    # A net of a fast node may instead rise at its own x among its devices, so that its tracks stay short.
+    def spines(self, order, risers=None):
+        at = {net: -3.0 - n * SPINE_PITCH for n, net in enumerate(order)}
+        at.update(risers or {})
+        for net, x in at.items():
             ys = [y for name, y, _, _ in self.tracks if name == net]
-            for name, y, x_left, _ in list(self.tracks):
+            for name, y, x_left, x_right in list(self.tracks):
                 if name == net:
-                    self.shape(METAL2, x - 0.35, y - TRACK_WIDTH / 2, x_left, y + TRACK_WIDTH / 2)
+                    self.shape(METAL2, min(x - 0.35, x_left), y - TRACK_WIDTH / 2, max(x + 0.35, x_right),
+                               y + TRACK_WIDTH / 2)
                     self.via("Metal2", "Metal3", x, y)
             self.shape(METAL3, x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
             self.spine_tops[net] = (x, max(ys))
@@ -234,25 +237,19 @@ class Layout:
 
 
 # Input pair
+def centroid(kind, width, length, dummy, a, b):
+    """One matched row of equal devices: dummy, A B B A, dummy, each given as its (drain, gate, source)."""
+    return [Unit(kind, width, length, *nets) for nets in (dummy, a, b, b, a, dummy)]
+
+
 def draw_pair():
-    # common centroid in every matched row: dummy, A B B A, dummy
+    # common centroid in every matched row
     # Each device of the schematic is drawn as two halves of half its width, which LVS merges.
-    cascodes_p = [pmos(4, 1, "VDD", "VDD", "VDD"),
-                  pmos(4, 1, "DIODE", "DIODE", "LD"), pmos(4, 1, "OUT1", "DIODE", "LO"),
-                  pmos(4, 1, "OUT1", "DIODE", "LO"), pmos(4, 1, "DIODE", "DIODE", "LD"),
-                  pmos(4, 1, "VDD", "VDD", "VDD")]
-    loads = [pmos(1, 13, "VDD", "VDD", "VDD"),
-             pmos(1, 13, "LD", "DIODE", "VDD"), pmos(1, 13, "LO", "DIODE", "VDD"),
-             pmos(1, 13, "LO", "DIODE", "VDD"), pmos(1, 13, "LD", "DIODE", "VDD"),
-             pmos(1, 13, "VDD", "VDD", "VDD")]
-    cascodes_n = [nmos(4, 2, "VSS", "VSS", "VSS"),
-                  nmos(4, 2, "OUT1", "TAP", "INT"), nmos(4, 2, "DIODE", "VREF", "INR"),
-                  nmos(4, 2, "DIODE", "VREF", "INR"), nmos(4, 2, "OUT1", "TAP", "INT"),
-                  nmos(4, 2, "VSS", "VSS", "VSS")]
-    inputs = [nmos(1, 10, "VSS", "VSS", "VSS"),
-              nmos(1, 10, "INT", "TAP", "TAIL"), nmos(1, 10, "INR", "VREF", "TAIL"),
-              nmos(1, 10, "INR", "VREF", "TAIL"), nmos(1, 10, "INT", "TAP", "TAIL"),
-              nmos(1, 10, "VSS", "VSS", "VSS")]
+    rail_p, rail_n = ("VDD", "VDD", "VDD"), ("VSS", "VSS", "VSS")
+    cascodes_p = centroid("pmos", 4, 1, rail_p, ("DIODE", "DIODE", "LD"), ("OUT1", "DIODE", "LO"))
+    loads = centroid("pmos", 1, 13, rail_p, ("LD", "DIODE", "VDD"), ("LO", "DIODE", "VDD"))
+    cascodes_n = centroid("nmos", 4, 2, rail_n, ("OUT1", "TAP", "INT"), ("DIODE", "VREF", "INR"))
+    inputs = centroid("nmos", 1, 10, rail_n, ("INT", "TAP", "TAIL"), ("INR", "VREF", "TAIL"))
 
     # five tail units in one row between dummies, then the OUT1 clamp
     tail = [nmos(1, 4, "VSS", "VSS", "VSS")] + [nmos(1, 4, "TAIL", "NBIAS", "VSS") for _ in range(5)] \
@@ -270,6 +267,76 @@ def draw_pair():
 
     layout.spines(["INT", "INR", "LD", "LO", "DIODE", "TAIL", "OUT1", "TAP", "VREF", "NBIAS", "VDD", "VSS"])
     return layout.finish(["VDD", "VSS", "TAP", "VREF", "NBIAS", "OUT1"])
+
+
+# Stacked gain stage
+def draw_stack():
+    dummy_p = pmos(2, 4, "VDD", "VDD", "VDD")
+
+    # PBIAS units with M3 beside its injector, and the sense amplifier over its fold, so that the
+    # sense nets rise straight between the two rows
+    units_p = [dummy_p, pmos(2, 4, "SOURCE3", "PBIAS", "VDD"), pmos(0.5, 8, "MID", "GATE3", "SOURCE3"),
+               pmos(2, 4, "OUT2", "PBIAS", "VDD"), pmos(2, 4, "RS1", "PBIAS", "VDD"),
+               pmos(2, 4, "GATE_REP", "PBIAS", "RS1"), pmos(2, 2, "DRAIN_A", "MID", "TAIL"),
+               pmos(2, 2, "DRAIN_B", "REP", "TAIL"), pmos(2, 4, "MIRROR", "MIRROR", "VDD"),
+               pmos(2, 4, "LOOP", "MIRROR", "VDD"), pmos(2, 4, "TS3", "PBIAS", "VDD"),
+               pmos(2, 4, "TS2", "PBIAS", "TS3"), pmos(2, 4, "TS1", "PBIAS", "TS2"),
+               pmos(2, 4, "TAIL", "PBIAS", "TS1"), dummy_p]
+
+    # M1 under M3, then M2 under M1 with the tie and the replica's M2, the leak and the sense fold
+    m1_row = [nmos(0.3, 40, "MID", "OUT1", "VSS"), nmos(0.3, 40, "REP", "GATE_REP", "MR1A")]
+    m2_row = [nmos(6, 12, "OUT2", "OUT1", "MID"), nmos(5, 12, "MID", "GATE_REP", "REP"),
+              nmos(3, 12, "GATE_REP", "GATE_REP", "REP"), nmos(1, 0.5, "OUT2", "VSS", "VSS"),
+              nmos(1, 4, "DRAIN_A", "DRAIN_A", "VSS"), nmos(1, 4, "LOOP", "DRAIN_A", "VSS"),
+              nmos(1, 4, "DRAIN_B", "DRAIN_B", "VSS"), nmos(1, 4, "MIRROR", "DRAIN_B", "VSS")]
+    replica_row = [nmos(0.3, 40, "MR1B", "GATE_REP", "VSS"), nmos(0.3, 40, "MR1A", "GATE_REP", "MR1B")]
+
+    rows = [units_p, m1_row, m2_row, replica_row]
+    layout = Layout("fujrel_stack", 85.0, rows)
+    layout.tap_strip("ptap1", "VSS", layout.y)
+    layout.y -= 2.0
+    layout.row(units_p)
+    layout.close_well()
+    layout.row(m1_row)
+    layout.row(m2_row)
+
+    # Rf and Cf under the sense fold, so that LOOP stays short
+    x0 = 51.25
+    x, bottom, base = draw_resistor(layout, "rsil", 4, 25, "LOOP", x0)
+    draw_loop_capacitor(layout, x0 + 17.0, x, bottom, base)
+    layout.row(replica_row)
+
+    # The sense amplifier's nets and MID rise among their devices; the rest join on spines at the left.
+    # NBIAS joins nothing in this cell, and stays a labelled port for the core's port list.
+    layout.spines(["REP", "GATE_REP", "OUT2", "TAIL", "MR1A", "GATE3", "OUT1", "PBIAS", "VDD", "VSS"],
+                  risers={"MID": 24.5, "DRAIN_A": 43.0, "DRAIN_B": 50.5, "LOOP": x0 + 2.75, "MIRROR": 57.5})
+    x, y = layout.spine_tops["VSS"]
+    x -= SPINE_PITCH
+    layout.shape(METAL3, x - SPINE_WIDTH / 2, y - 2.0, x + SPINE_WIDTH / 2, y)
+    layout.spine_tops["NBIAS"] = (x, y)
+    return layout.finish(["VDD", "VSS", "OUT1", "NBIAS", "PBIAS", "OUT2", "LOOP", "GATE3"])
+
+
+def draw_loop_capacitor(layout, cap_x, x, bottom, base):
+    """Cf right of its resistor, top plate on the resistor's free end and bottom plate on VDD."""
+    cap = kit_cell("cmim", w="7.5u", l="7.5u")
+    cap_y = base + 4.0
+    layout.place(cap, cap_x, cap_y)
+
+    # resistor end along Metal2 under the cap, and up to the top plate, clear of the bottom plate
+    end_y = base - 0.9
+    layout.stub(x, bottom, end_y, width=0.3)
+    layout.via("Metal1", "Metal2", x, end_y)
+    layout.shape(METAL2, x - 0.2, end_y - 0.2, cap_x + 11.38, end_y + 0.2)
+    layout.via("Metal2", "TopMetal1", cap_x + 11.18, end_y)
+    layout.shape(TOPMETAL1, cap_x + 6.0, cap_y + 1.0, cap_x + 12.0, cap_y + 2.64)
+    layout.shape(TOPMETAL1, cap_x + 10.36, end_y - 0.8, cap_x + 12.0, cap_y + 2.64)
+
+    # bottom plate up to a VDD track
+    vdd_y = cap_y + 10.0
+    layout.shape(METAL5, cap_x + 0.5, cap_y + 7.0, cap_x + 1.5, vdd_y + 0.5)
+    layout.via("Metal2", "Metal5", cap_x + 1.0, vdd_y)
+    layout.track("VDD", vdd_y, cap_x + 1.0, cap_x + 1.0)
 
 
 # Beta-multiplier bias
@@ -328,7 +395,8 @@ def draw_bias():
     draw_capacitor(layout, logic, 76.0)
     layout.row(replica_foot)
     layout.row(pair)
-    draw_resistor(layout)
+    x, bottom, base = draw_resistor(layout, "rppd", 18, 51, "RS")
+    layout.stub(x, bottom, base - 3.2, width=0.3)
 
     layout.spines(["OK_N", "LIVE", "STRONG", "REPLICA", "BIAS_OK", "DEAD", "VC", "VM", "DU1", "DU2", "RN1", "X",
                    "RS", "PBIAS", "NBIAS", "VDD", "VSS"])
@@ -356,49 +424,55 @@ def draw_capacitor(layout, row, x):
     layout.track("VDD", vdd_y, row.right, x + 11.18)
 
 
-def draw_resistor(layout):
-    """18 rppd units in series in one row, a dummy at each end, between two tie strips."""
-    unit = kit_cell("rppd", w="0.5u", l="51u", b="0")
+def draw_resistor(layout, kind, count, length, first, x0=0.0):
+    """count equal units in series in one row from x0, a dummy at each end, between two tie strips.
+
+    The first unit's bottom end goes out on a track of the net first. Returns the bottom end of the last unit,
+    which is free for an even count, and the base of the units."""
+    unit = kit_cell(kind, w="0.5u", l=f"{length}u", b="0")
+    pads = sorted(boxes(unit, METAL1), key=lambda box: box[0][1])
+    bottom_pad, top_pad = pads[0], pads[-1]
+    bottom_end, top_end = [(pad[0][1] + pad[1][1]) / 2 for pad in (bottom_pad, top_pad)]
     top_y = layout.y - 1.0
-    base = top_y - 2.0 - 51.43
+    base = top_y - 2.0 - top_pad[1][1]
     bottom_y = base - 3.2
-    width = 20 * RESISTOR_PITCH + 1.0
-    layout.tap_strip("ptap1", "VSS", top_y, x_right=width)
+    width = (count + 2) * RESISTOR_PITCH + 1.0
+    layout.tap_strip("ptap1", "VSS", top_y, x_left=x0 - 0.5, x_right=x0 + width)
     ends = []
-    for n in range(20):
-        x = 0.5 + n * RESISTOR_PITCH
+    for n in range(count + 2):
+        x = x0 + 0.5 + n * RESISTOR_PITCH
         layout.place(unit, x, base)
-        ends.append((x + 0.25, base - 0.28, base + 51.28))
+        ends.append((x + 0.25, base + bottom_end, base + top_end))
 
     # dummies, both ends on the tie strips
-    for x, bottom, top in (ends[0], ends[19]):
+    for x, bottom, top in (ends[0], ends[-1]):
         layout.stub(x, top, top_y, width=0.3)
         layout.stub(x, bottom, bottom_y, width=0.3)
 
     # series straps, alternately at the top and the bottom
-    for n in range(1, 18):
+    for n in range(1, count):
         x, bottom, top = ends[n]
         y = top if n % 2 else bottom
         layout.shape(METAL1, x - 0.23, y - 0.15, x + RESISTOR_PITCH + 0.23, y + 0.15)
 
-    # RS at the first unit, VSS at the last
+    # the first unit's free end on its track
     x, bottom, _ = ends[1]
     layout.stub(x, bottom, base - 1.5, width=0.3)
     layout.via("Metal1", "Metal2", x, base - 1.5)
-    layout.track("RS", base - 1.5, x, x)
-    x, bottom, _ = ends[18]
-    layout.stub(x, bottom, bottom_y, width=0.3)
+    layout.track(first, base - 1.5, x, x)
 
-    layout.tap_strip("ptap1", "VSS", bottom_y, x_right=width)
+    layout.tap_strip("ptap1", "VSS", bottom_y, x_left=x0 - 0.5, x_right=x0 + width)
     layout.y = bottom_y - 1.3
+    x, bottom, _ = ends[count]
+    return x, bottom, base
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the comparator core's pair and bias cells.")
+    parser = argparse.ArgumentParser(description="Draw the comparator core's pair, stack and bias cells.")
     parser.add_argument("out", nargs="?", default="build/gds", help="output folder")
     folder = pathlib.Path(parser.parse_args().out)
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_pair, draw_bias):
+    for draw in (draw_pair, draw_stack, draw_bias):
         top = draw()
         library = gdstk.Library("fujrel", unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-CELLS = ("fujrel_pair", "fujrel_bias")
+CELLS = ("fujrel_pair", "fujrel_stack", "fujrel_bias")
 
 # layer, colour, opacity, drawn from the bottom up
 LAYERS = (
@@ -26,12 +26,17 @@ LAYERS = (
 
 
 def main(folder, target):
-    figure, panels = plt.subplots(1, len(CELLS), figsize=(9.0, 5.4), dpi=110,
-                                  gridspec_kw={"width_ratios": [1.0, 1.3]})
-    for axes, name in zip(panels, CELLS):
+    tops = []
+    for name in CELLS:
         path = f"{folder}/{name}.gds"
         print(f"plot: reading {path}")
-        top = gdstk.read_gds(path).top_level()[0]
+        tops.append(gdstk.read_gds(path).top_level()[0])
+
+    # panels as wide as their cells
+    widths = [top.bounding_box()[1][0] - top.bounding_box()[0][0] for top in tops]
+    figure, panels = plt.subplots(1, len(CELLS), figsize=(12.0, 5.0), dpi=100,
+                                  gridspec_kw={"width_ratios": widths})
+    for axes, name, top in zip(panels, CELLS, tops):
         for (layer, datatype), colour, alpha in LAYERS:
             polygons = top.get_polygons(layer=layer, datatype=datatype)
             axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,

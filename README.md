@@ -18,7 +18,7 @@ The comparator amplifies with a stacked three-transistor gain stage and its dc-c
      │TRIM[2:0]  │TEST_EN          └──── NBIAS, PBIAS from bias (beta multiplier) ─┴───────┘
 ```
 
-The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/. The pair and the bias are drawn by layout/core.py and simulated from their extraction. The other blocks are schematics with their own estimated wire loads.
+The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/. The pair, the stack and the bias are drawn by layout/core.py and simulated from their extraction. The other blocks are schematics with their own estimated wire loads.
 
 The divider is 171 equal rhigh units of 14.0 kohm. Codes 0 to 7 tap 91 to 98 units above VSS, so code 4 falls at 0.6 x 171 / 95 = 1.080 V, and the bottom 7 units, bypassed while BAD, give 34 to 44 mV of hysteresis by the ratios. The eight codes bring any untrimmed trip point from 1.04 to 1.12 V within 5.9 mV of 1.080 V by the ratios (tests/test_trim.py).
 
@@ -39,9 +39,9 @@ The pair takes 0.03 uA of the bias's share, because its cascoded inputs raise th
 
 ## Layout
 
-![The pair and the bias as drawn](doc/core_layout.png)
+![The pair, the stack and the bias as drawn](doc/core_layout.png)
 
-No run of that sign-off stopped with "Timestep too small". layout/core.py draws the pair and the bias from the kit's PCells with straight tracks of its own, and `make gds` writes them to build/gds. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, the bias's 1 to 4 pair is a centroid row (dummy, A A B A A, dummy) and its 18 rppd units lie in one row with a dummy at each end. signoff/core.toml judges DRC, LVS, extraction and one row a cell. The stack is not drawn yet.
+No run of that sign-off stopped with "Timestep too small". layout/core.py draws the pair, the stack and the bias from the kit's PCells with straight tracks of its own, and `make gds` writes them to build/gds. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, the bias's 1 to 4 pair is a centroid row (dummy, A A B A A, dummy) and its 18 rppd units lie in one row with a dummy at each end. In the stack, M3, M1 and M2 lie one above the other at the cell's left, the sense amplifier's PMOS sit over their NMOS fold with MID and the sense nets rising in Metal3 among their devices, and Cf with its rsil (four units of 25 um, a dummy at each end) lies under the fold. signoff/core.toml judges DRC, LVS, extraction and one row a cell.
 
 ## Results
 
@@ -123,7 +123,7 @@ On a fresh machine two commands do all the set-up:
     make cycle      # simulates the whole monitor through the power cycle at tt and writes doc/cycle_tt.png
     make check      # runs the Python tests, builds the layouts and runs signoff run on every configuration in signoff/
 
-Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at six crossings outside the three corners on the schematics (the pair and the bias without wire loads there) and records the results, failures too, in runs/crossings.txt. The records of `make stack-ac` and `make cf-sweep` in runs/ predate the stack's tie device and are not current. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
+Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with the pair, the stack and the bias extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
 
 ![VDD and NRST through the power cycle at tt](doc/cycle_tt.png)
 

@@ -165,3 +165,15 @@ Fix: the GOOD hold starts at 150 us, after the release.
 ## Trip ramp above code 7's rising trip
 Cause: the power cycle's slow rise for the rising trip point started at 1.10 V after a drop to 1.06 V, but code 7 falls at about 1.045 V and rises at about 1.084 V, so the part never asserted and the measurement failed at code 7.
 Fix: the drop goes to 1.00 V and the slow rise starts at 1.06 V.
+
+## Extraction cut the loop's phase margin
+Cause: the first drawing of the stack joined every net on a spine at the cell's left edge, so the sense amplifier's nets ran 60 to 80 um of Metal2 beside each other. DRAIN_A, DRAIN_B and MIRROR carried 40 to 46 fF each and LOOP 35 fF, about 12 fF of it between neighbouring sense tracks, against 1 to 3 fF estimated. The sense nodes run on 10 to 25 nA, so their poles fell towards the loop's crossover, and the extracted loop kept 62 deg at tt (80 deg on the schematic), read a second crossing near 10 kHz at 85 C, and its operating point failed once at tt.
+Fix: the sense PMOS sit over their NMOS fold, MID and the sense nets rise in Metal3 among their devices instead of on spines, and Rf and Cf sit under the fold. The four sense nets then carried 8 to 12 fF and MID 15 fF, and the extracted loop kept 71.8 to 79.8 deg at the three corners with the first tie (w=2u).
+
+## Loop margin at ff, -20 C with wcs passives
+Cause: on the extracted core with the first tie (w=2u) the loop crossed over at 54 kHz, where the OUT2 step already lags MID by 35 to 40 deg, and kept 47.6 deg at this crossing (64.0 deg on the schematic with estimated wire loads). The same step cost 8 deg more there than with bcs passives.
+Fix: the tie is 5u wide. Its conductance at MID lowers the loop's DC gain from about 24 dB to 7 to 13 dB, so the loop crosses over at 15 to 29 kHz, below most of the step, with less of the dominant pole's lag. The extracted loop keeps 94.6 to 103.2 deg at the three corners, 80.4 to 103.2 deg at the six recorded crossings and 71.0 deg at this one. A 4u tie kept 62.2 deg here. MID still settles to microvolts in both holds.
+
+## Supply bench fed the rail from the force pin
+Cause: the force source's first segment ran linearly from 0 V at 0 us to the supply at 260 us, so during the 1.0 V hold FORCE stood near 1.21 V and at fast_hot pushed 3.2 uA through the force switch into the divider's top, and the held current read -0.73 uA.
+Fix: FORCE holds 0 V until 259 us and goes to the supply before test mode begins.
