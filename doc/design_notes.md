@@ -172,7 +172,7 @@ Fix: the sense PMOS sit over their NMOS fold, MID and the sense nets rise in Met
 
 ## Loop margin at ff, -20 C with wcs passives
 Cause: on the extracted core with the first tie (w=2u) the loop crossed over at 54 kHz, where the OUT2 step already lags MID by 35 to 40 deg, and kept 47.6 deg at this crossing (64.0 deg on the schematic with estimated wire loads). The same step cost 8 deg more there than with bcs passives.
-Fix: the tie is 5u wide. Its conductance at MID lowers the loop's DC gain from about 24 dB to 7 to 13 dB, so the loop crosses over at 15 to 29 kHz, below most of the step, with less of the dominant pole's lag. The extracted loop keeps 94.6 to 103.2 deg at the three corners, 80.4 to 103.2 deg at the six recorded crossings and 71.0 deg at this one. A 4u tie kept 62.2 deg here. MID still settles to microvolts in both holds.
+Fix: the tie is 5u wide. Its conductance at MID lowers the loop's DC gain from about 24 dB to 7 to 13 dB, so the loop crosses over at 15 to 29 kHz, below most of the step, with less of the dominant pole's lag. The extracted loop keeps 94.6 to 103.2 deg at the three corners, 80.4 to 103.2 deg at the six recorded crossings and 71.0 deg at this one. A 4u tie kept 62.2 deg here. MID still settles to microvolts in both holds. The cost: the stack draws 299 nA while BAD at tt (sign-off run of 6278e47) and 417 nA at fast_hot (supply bench alone), against 291 and 409 nA before, and the rail-referred noise at fast_hot rose from 104.8 uV rms (sign-off run of 9c2c663) to 136.2 uV rms (sign-off run of 6278e47), within the limit of 300 and the stretch of 150.
 
 ## Supply bench fed the rail from the force pin
 Cause: the force source's first segment ran linearly from 0 V at 0 us to the supply at 260 us, so during the 1.0 V hold FORCE stood near 1.21 V and at fast_hot pushed 3.2 uA through the force switch into the divider's top, and the held current read -0.73 uA.
