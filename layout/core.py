@@ -323,14 +323,12 @@ def draw_loop_capacitor(layout, cap_x, x, bottom, base):
     cap_y = base + 4.0
     layout.place(cap, cap_x, cap_y)
 
-    # resistor end along Metal2 under the cap, and up to the top plate, clear of the bottom plate
+    # resistor end along Metal2 under the cap, to the top plate's via
     end_y = base - 0.9
     layout.stub(x, bottom, end_y, width=0.3)
     layout.via("Metal1", "Metal2", x, end_y)
-    layout.shape(METAL2, x - 0.2, end_y - 0.2, cap_x + 11.38, end_y + 0.2)
-    layout.via("Metal2", "TopMetal1", cap_x + 11.18, end_y)
-    layout.shape(TOPMETAL1, cap_x + 6.0, cap_y + 1.0, cap_x + 12.0, cap_y + 2.64)
-    layout.shape(TOPMETAL1, cap_x + 10.36, end_y - 0.8, cap_x + 12.0, cap_y + 2.64)
+    via_x = top_plate_to(layout, cap_x, cap_y, end_y)
+    layout.shape(METAL2, x - 0.2, end_y - 0.2, via_x + 0.2, end_y + 0.2)
 
     # bottom plate up to a VDD track
     vdd_y = cap_y + 10.0
@@ -416,12 +414,18 @@ def draw_capacitor(layout, row, x):
     layout.via("Metal2", "Metal5", x - 2.5, dead_y)
     layout.track("DEAD", dead_y, row.right, x - 2.5)
 
-    # top plate out to the right, clear of the bottom plate, and down to VDD's gate track
+    # top plate down to VDD's gate track
     vdd_y = row.gates["VDD"]
+    layout.track("VDD", vdd_y, row.right, top_plate_to(layout, x, y, vdd_y))
+
+
+def top_plate_to(layout, x, y, to_y):
+    """Bring the top plate of a cmim placed at (x, y) out to its right, clear of the bottom plate, and along
+    TopMetal1 to a via down to Metal2 at to_y. Returns the via's x."""
     layout.shape(TOPMETAL1, x + 6.0, y + 1.0, x + 12.0, y + 2.64)
-    layout.shape(TOPMETAL1, x + 10.36, y + 2.64, x + 12.0, vdd_y)
-    layout.via("Metal2", "TopMetal1", x + 11.18, vdd_y)
-    layout.track("VDD", vdd_y, row.right, x + 11.18)
+    layout.shape(TOPMETAL1, x + 10.36, y + 2.64, x + 12.0, to_y)
+    layout.via("Metal2", "TopMetal1", x + 11.18, to_y)
+    return x + 11.18
 
 
 def draw_resistor(layout, kind, count, length, first, x0=0.0):

@@ -98,7 +98,7 @@ def cycle_record(name, release=40e-6, glitches=(), supply=1.2, dead_after=None, 
     fine = [(0, 10e-6), (331e-6, 341e-6)]
     time = sorted({round(index * sample / 10, 12) for start, stop in fine
                    for index in range(int(round(start / sample * 10)), int(round(stop / sample * 10)))}
-                  | {round(index * sample, 12) for index in range(int(round(752e-6 / sample)) + 1)})
+                  | {round(index * sample, 12) for index in range(int(round(corners[-1][0] / sample)) + 1)})
 
     def rail_at(t):
         for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
