@@ -177,3 +177,7 @@ Fix: the tie is 5u wide. Its conductance at MID lowers the loop's DC gain from a
 ## Supply bench fed the rail from the force pin
 Cause: the force source's first segment ran linearly from 0 V at 0 us to the supply at 260 us, so during the 1.0 V hold FORCE stood near 1.21 V and at fast_hot pushed 3.2 uA through the force switch into the divider's top, and the held current read -0.73 uA.
 Fix: FORCE holds 0 V until 259 us and goes to the supply before test mode begins.
+
+## Metal2 notch beside MID's riser
+Cause: MID first rose at x = 27.0 um, 0.7 um from the tie's drain contact on the same track, and the two via pads left a Metal2 notch under 0.21 um (M2.b) in the stack's first DRC run.
+Fix: MID rises at x = 24.5 um, clear of the tie's contacts.
