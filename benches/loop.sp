@@ -110,6 +110,7 @@ meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossover_phase find loop_phase at=crossover_hz
 let pm_deg = 180 + crossover_phase
 echo "pm_deg = $&pm_deg"
+wrdata loop_gain.txt loop_db loop_phase
 
 * find the MID pole, where the path from M3's gate to MID lags by 45 degrees
 * Take the phase, not the magnitude, because the OUT2 pole and its zero make a shallow step far below it.

@@ -94,6 +94,13 @@ noise v(out2) Vrail dec 20 10 1meg
 let rail_uv = 1e6 * onoise_total / 10^($low_gain_db / 20)
 echo "rail_uv = $&rail_uv"
 
+* print the rail-referred density integrated over the same band
+* It counts the divider's white noise and the output stage's noise above the comparator's bandwidth, which never reach the decision.
+let inoise_uv = 1e6 * inoise_total
+echo "inoise_uv = $&inoise_uv"
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
+
 * check the divider's noise at the tap
 noise v(tap) Vrail dec 10 1k 1k
 let tap_nv_rthz = 1e9 * onoise_spectrum

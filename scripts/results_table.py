@@ -30,13 +30,17 @@ def main(readme_path, run_name, *report_paths):
         lines += [f"Configuration {report['name']}, verdict {report['verdict']}:", "",
                   "| Row | Status | Figure, limit and corner |", "|---|---|---|", *rows(report), ""]
     lines.append(END)
-    readme = Path(readme_path)
-    text = readme.read_text()
-    if START not in text or END not in text:
-        sys.exit(f"{readme}: no place for the results table")
-    text = text[:text.index(START)] + "\n".join(lines) + text[text.index(END) + len(END):]
-    readme.write_text(text)
-    print(f"results: wrote the tables of {len(report_paths)} configurations into {readme}")
+    fill(readme_path, START, END, lines)
+    print(f"results: wrote the tables of {len(report_paths)} configurations into {readme_path}")
+
+
+def fill(path, start, end, lines):
+    """Replace the text between two marker lines, markers included, with these lines."""
+    document = Path(path)
+    text = document.read_text()
+    if start not in text or end not in text:
+        sys.exit(f"{document}: no place for the generated table")
+    document.write_text(text[:text.index(start)] + "\n".join(lines) + text[text.index(end) + len(end):])
 
 
 if __name__ == "__main__":

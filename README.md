@@ -1,6 +1,6 @@
 # Fujrel
 
-Fujrel is a brown-out and power-on-reset monitor for the 1.2 V core rail of a battery-powered wearable on IHP SG13G2. It holds the active-low reset NRST while the rail is below its trip point, which is trimmed to 1.08 V on the falling edge, and releases NRST 20 to 80 us after the rail has risen past the rising trip point. A test mode lets a production tester sweep a force pin in place of the rail, so that the trip point can be measured and trimmed without collapsing the chip's own supply. Every circuit is hand-written SPICE on sg13_lv devices and runs in ngspice with the PDK's models.
+Fujrel is a brown-out and power-on-reset monitor for the 1.2 V core rail of a battery-powered wearable on IHP SG13G2. It holds the active-low reset NRST while the rail is below its trip point, which is trimmed to 1.08 V on the falling edge, and releases NRST 20 to 80 us after the rail has risen past the rising trip point. A test mode lets a production tester sweep a force pin in place of the rail, so that the trip point can be measured and trimmed without collapsing the chip's own supply. Every circuit is hand-written SPICE on sg13_lv devices and runs in ngspice with the PDK's models. The test-mode logic is SystemVerilog, and a Verilog-A model of the whole monitor carries the records that are too long for transistors. The user guide is the [datasheet](doc/datasheet.md), and the [tester procedure](doc/tester_procedure.md) tells a production tester how to trim the part.
 
 The comparator amplifies with a stacked three-transistor gain stage and its dc-control loop, after the "three-transistor" high-gain amplifier in SSCS Circuit Analysis and Design Contest: The Winners of the 2022 Edition (IEEE Solid-State Circuits Magazine). Two stacked NMOS devices, M1 and M2, share the gate OUT1. An injector M3 feeds their midpoint MID, and a slow loop regulates MID so that M1 stays saturated. Above the loop's crossover M3's gate is held by Cf, and both devices amplify in one branch.
 
@@ -16,9 +16,12 @@ The comparator amplifies with a stacked three-transistor gain stage and its dc-c
  │ force switches      │◄──── BAD (hysteresis) ─────────────────────────────┘      └──▲────▲──┘
  └───▲───────────▲─────┘      └────▲─────┘      └────▲─────┘                      BIAS_OK  │
      │TRIM[2:0]  │TEST_EN          └──── NBIAS, PBIAS from bias (beta multiplier) ─┴───────┘
+ ┌───┴───────────┴─────┐
+ │ test logic (SV)     │◄── TCK, TDI, TRIM_FUSE[2:0], and NRST as its reset
+ └─────────────────────┘
 ```
 
-The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/. The pair, the stack and the bias are drawn by layout/core.py and simulated from their extraction. The other blocks are schematics with their own estimated wire loads.
+The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/, the test-mode logic is rtl/fujrel_test.sv, and the model is model/fujrel.va. The pair, the stack and the bias are drawn by layout/core.py and simulated from their extraction. The other blocks are schematics with their own estimated wire loads.
 
 The divider is 171 equal rhigh units of 14.0 kohm. Codes 0 to 7 tap 91 to 98 units above VSS, so code 4 falls at 0.6 x 171 / 95 = 1.080 V, and the bottom 7 units, bypassed while BAD, give 34 to 44 mV of hysteresis by the ratios. The eight codes bring any untrimmed trip point from 1.04 to 1.12 V within 5.9 mV of 1.080 V by the ratios (tests/test_trim.py).
 
@@ -109,21 +112,23 @@ No run of that sign-off stopped with "Timestep too small". SIGNOFF OPEN means th
 | VSS | ground | |
 | VREF | analog in | 0.6 V reference through 10 kohm, which follows VDD until it reaches 0.6 V |
 | FORCE | analog in | divider input in test mode; the tester senses the pin's voltage |
-| TEST_EN | digital in | test mode, active high; driven by the test logic once it exists |
-| TRIM2, TRIM1, TRIM0 | digital in | trim code, 100 is mid code 4 (1.080 V); higher codes lower the trip point by 10.3 to 11.6 mV a step, from 1.1275 V at code 0 to 1.0469 V at code 7 |
+| TCK, TDI | digital in | test-mode key clock and data, tied low in the application |
+| TRIM_FUSE[2:0] | digital in | trim fuses; the code is TRIM_FUSE xor 100, so blank fuses select mid code 4 (1.080 V), and higher codes lower the trip point by 10.9 to 12.4 mV a step |
 | NRST | digital out | active-low reset, push-pull, 1 pF load |
 | TOUT | digital out | comparator decision in test mode (1 = rail good), low otherwise, 1 pF load |
 
+The test-mode logic drives the analog top's TEST_EN and TRIM2..0 through standard-cell buffers. The datasheet describes the key and the test mode.
+
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and the `signoff` command, which is the project's sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending.
+The project needs ngspice 45 with XSPICE's d_cosim, Icarus Verilog, OpenVAF, Yosys with OpenROAD and its flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and the `signoff` command, which is the project's sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending.
 
 On a fresh machine two commands do all the set-up:
 
     make cycle      # simulates the whole monitor through the power cycle at tt and writes doc/cycle_tt.png
     make check      # runs the Python tests, builds the layouts and runs signoff run on every configuration in signoff/
 
-Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with the pair, the stack and the bias extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/.
+Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with the pair, the stack and the bias extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/. `make model-noise`, `make model-temp` and `make model-immunity` run the model's long records (a slow ramp with the rail noise added, every trim code over temperature, and the depth of a rail dip that asserts NRST against its length, with three points on transistors) into runs/. `make logic` and `make flow` run the logic's Icarus bench and its OpenROAD flow alone. `make datasheet-runs` then `make datasheet` redraw the datasheet's plots.
 
 ![VDD, NRST and BAD, then the timing capacitor and BIAS_OK, through the power cycle at tt](doc/cycle_tt.png)
 
@@ -131,7 +136,7 @@ The plot comes from `make cycle` at commit 6278e47, with the pair, the stack and
 
 ## Verification
 
-`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/. They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
+`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/, except the command benches model, logic, flow and trim. They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -141,11 +146,14 @@ The plot comes from `make cycle` at commit 6278e47, with the pair, the stack and
 | loop | loop gain of the dc-control loop at that balance, opened at M3's gate | pm_deg, crossover_hz |
 | cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, then a drop to 1.00 V and a 0.5 mV/us rise from 1.06 V that finds the rising trip point, measured by fujrel/cycle.py | rise_v, assert_us, release_us, decision_lag_us, nrst_peak_pct, bias_start_v, early_good_margin_mv, errors |
 | slowramp | 1 ms ramp from 0 V, then the same slow rise | rise_v, release_us, nrst_peak_pct, bias_start_v, early_good_margin_mv |
-| tester | FORCE sweep in test mode at a 1.2 V supply against a rail sweep, both read at the pin | error_mv |
+| tester | the tester procedure with the logic co-simulated through d_cosim: power-up with the logic's test flag at 0, the key, code 4 and code 5 swept on FORCE at a 1.2 V supply, the exit, then a rail sweep read at the pin | error_mv, exit_edges, steps_failed, powerup_nrst_pct |
 | supply | supply current after release, held at 1.0 V, and in test mode below the trip, with each block's share | idle_ua, bad_ua, test_ua |
 | brownout | rail held at 1.0 to 0.4 V in 0.1 V steps, each entered from the full rail | errors, nrst_peak_pct |
-| testdown | power-down in test mode, then a second ramp | nrst_peak_pct, cap_mv |
+| testdown | power-up with the logic's test flag at 1, the key, a power-down in test mode, then a second ramp, with the logic co-simulated | powerup_nrst_pct, nrst_peak_pct, cap_mv |
 | settle | rail held at the supply (GOOD) and at 1.0 V (BAD), MID over the last 20 us of each hold | mid_pp_mv |
+| model | the divider, the core and the delay alone give the model's parameters (fujrel/model.py), then the model and the transistors run through the same slow ramp at code 4 | trip_error_mv, hyst_mv, release_us |
+| logic | the logic's self-checking Icarus bench around a behavioural monitor, with a reset test that fails on any unknown output (benches/logic_tb.sv) | failures |
+| flow | the logic through the stock OpenROAD flow for ihp-sg13g2 at a 10 MHz TCK, timed at the slow and fast corners with a 5 % derate (fujrel/flow.py, flow/) | setup_slack_ns, hold_slack_ns, violations |
 
 `signoff run signoff/core.toml` judges the drawn cells alone at the same corners: core_pair (gain from TAP to OUT1 with OUT1 at the stack's threshold), core_stack (the loop's margin on the stack alone, opened between LOOP and GATE3 with OUT1 fed through 10 Mohm) and core_bias (one NBIAS unit's current after a 10 us ramp).
 

@@ -181,3 +181,23 @@ Fix: FORCE holds 0 V until 259 us and goes to the supply before test mode begins
 ## Metal2 notch beside MID's riser
 Cause: MID first rose at x = 27.0 um, 0.7 um from the tie's drain contact on the same track, and the two via pads left a Metal2 notch under 0.21 um (M2.b) in the stack's first DRC run.
 Fix: MID rises at x = 24.5 um, clear of the tie's contacts.
+
+## Logic reset at 0.4 V on a collapsing rail
+Cause: the co-simulated logic first read NRST against a fixed 0.6 V threshold, so NRST following a collapsing rail read low while the rail was still above the logic's 0.4 V supply threshold. The logic was reset on the way down, which hid the case of a test flag that survives a collapse.
+Fix: each logic input is read against half of VDD, as a CMOS input on that rail reads it.
+
+## Setup slack of -10.7 ns on TRIM
+Cause: the first constraints put an output delay on TRIM as well as a bound on the fuse path to it, so the fuse path was timed against TCK twice over.
+Fix: every path to TEST_EN and TRIM is bounded with set_max_delay, because the monitor has no clock to sample them by.
+
+## Detailed routing held up at 30 % utilisation
+Cause: one Metal3 spacing error at 30 % core utilisation took the router 2 min 41 s to clear.
+Fix: 20 % utilisation routes in 13 s, and the flow runs on two threads.
+
+## Icarus read known buses as unknown
+Cause: this Icarus returns 1 for $isunknown of a concatenation even when every bit is known, so the reset test failed on clean outputs.
+Fix: the reset test checks an xor reduction of the outputs for x and z.
+
+## Model returned wrong values from nested functions
+Cause: OpenVAF returned wrong values from nested analog function calls.
+Fix: the model's smooth step and mix are macros.
