@@ -17,14 +17,17 @@ CHARACTERISTICS = [
     ("Falling trip point at code 4, before trim", "fujrel", ["trip_fall_untrimmed"], "transistors"),
     ("Falling trip point after trim, less 1.080 V", "fujrel", ["trip_fall_trimmed"], "transistors"),
     ("Hysteresis at code 4", "fujrel", ["hysteresis", "hysteresis_mismatch"], "transistors"),
-    ("Hysteresis at codes 0 and 7", "fujrel", ["hysteresis_code0", "hysteresis_code7"], "transistors"),
+    ("Hysteresis at code 0", "fujrel", ["hysteresis_code0"], "transistors"),
+    ("Hysteresis at code 7", "fujrel", ["hysteresis_code7"], "transistors"),
     ("Trip-point noise referred to the rail, 10 Hz to 1 MHz", "fujrel", ["noise"], "transistors, .noise"),
     ("nRST asserted after a 1.2 to 1.0 V step", "fujrel", ["assert", "assert_code7"], "transistors"),
     ("Release delay after the rising trip", "fujrel", ["release_ramp_10u", "release_ramp_1m", "release_rail_span"], "transistors"),
-    ("Highest nRST from a 0.4 V rail up to release", "fujrel", ["low_ramp_10u", "low_ramp_1m"], "transistors"),
+    ("Highest nRST from a 0.4 V rail up to release", "fujrel",
+     ["low_ramp_10u", "low_ramp_1m", "low_ramp_test_flag_set", "low_ramp_test_flag_clear"], "transistors"),
     ("Rail at which the bias starts", "fujrel", ["bias_startup_10u", "bias_startup_1m"], "transistors"),
     ("Supply current at 1.2 V, 27 C, after release", "fujrel", ["supply_current"], "transistors"),
     ("Force-pin sweep less rail sweep", "fujrel", ["tester_match", "tester_match_mismatch"], "transistors"),
+    ("nRST edges on the exit from test mode", "fujrel", ["tester_exit_edges"], "transistors and logic"),
     ("Phase margin of the dc-control loop", "fujrel", ["dcc_phase_margin", "dcc_phase_margin_ranges"], "transistors"),
     ("Model falling trip less the transistors'", "fujrel", ["model_agreement"], "model and transistors"),
     ("Gain of the input pair", "core", ["pair_gain"], "extracted cell"),
@@ -48,10 +51,13 @@ def read_values(path):
 
 
 def typical(pairs):
-    """The figure at tt with nothing swept, else the median of the tt samples, marked."""
+    """The figure at tt with nothing swept, else at the row's own settings, else the median of the tt samples."""
     plain = [value for where, value in pairs if where == "tt"]
     if plain:
         return f"{plain[0]:.4g}"
+    settled = [value for where, value in pairs if where.startswith("tt ") and "sample" not in where]
+    if settled:
+        return f"{settled[0]:.4g}"
     samples = [value for where, value in pairs if where.startswith("tt sample")]
     return f"{statistics.median(samples):.4g} (median of samples)" if samples else "-"
 

@@ -99,37 +99,34 @@ def trip_codes(folder, output):
     save(fig, output, "trip_codes.png")
 
 
-def trip_temperature(folder, output):
-    found = runs(folder / "trip_temperature", "trip")
-    fig, axis = figure("Falling trip point at the trimmed code 4 against temperature", "temperature (C)", "falling trip (mV from 1.080 V)")
+def corner_lines(axis, found, figure_name, setting, scale=1.0, offset=0.0):
+    """One line a corner that the runs hold, of a figure over vdd or temp."""
     for corner in [corner for corner in CORNERS if any(where == corner for where, settings, figures in found)]:
-        temperature, falling = sweep(found, "fall_v", corner, "temp")
-        axis.plot(temperature, 1e3 * (falling - 1.08), "o-", color=STYLE[corner], label=corner)
+        values, figures = sweep(found, figure_name, corner, setting)
+        axis.plot(values, scale * (figures - offset), "o-", color=STYLE[corner], label=corner)
     axis.legend()
+
+
+def trip_temperature(folder, output):
+    fig, axis = figure("Falling trip point at the trimmed code 4 against temperature", "temperature (C)",
+                       "falling trip (mV from 1.080 V)")
+    corner_lines(axis, runs(folder / "trip_temperature", "trip"), "fall_v", "temp", scale=1e3, offset=1.08)
     save(fig, output, "trip_temperature.png")
 
 
 def release_rail(folder, output):
-    found = runs(folder / "release_rail", "cycle")
     fig, axis = figure("Release delay against rail, 10 us ramp", "rail (V)", "release after rising trip (us)")
-    for corner in CORNERS:
-        rail, release = sweep(found, "release_us", corner, "vdd")
-        axis.plot(rail, release, "o-", color=STYLE[corner], label=corner)
+    corner_lines(axis, runs(folder / "release_rail", "cycle"), "release_us", "vdd")
     axis.axhspan(20, 80, color="0.9", zorder=0)
     axis.set_ylim(0, 90)
-    axis.legend()
     save(fig, output, "release_rail.png")
 
 
 def supply_rail(folder, output):
-    found = runs(folder / "supply_rail", "supply")
     fig, axis = figure("Supply current after release against rail", "rail (V)", "supply current (uA)")
-    for corner in CORNERS:
-        rail, current = sweep(found, "idle_ua", corner, "vdd")
-        axis.plot(rail, current, "o-", color=STYLE[corner], label=corner)
+    corner_lines(axis, runs(folder / "supply_rail", "supply"), "idle_ua", "vdd")
     axis.set_ylim(0, 4.2)
     axis.axhline(4, color="k", lw=0.6, ls="--")
-    axis.legend()
     save(fig, output, "supply_rail.png")
 
 

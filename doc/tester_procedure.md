@@ -2,7 +2,7 @@
 
 Fujrel's falling trip point is set by the tap of a 171-unit rhigh divider, and a 3-bit trim code selects the tap. In test mode the divider is fed from the FORCE pin in place of VDD, the comparator's decision appears on TOUT, and BAD no longer resets the release delay, so NRST stays high. You can then sweep FORCE through the trip point while the chip's own supply stays at 1.2 V. The test-mode logic enters test mode on a 16-bit key shifted in on TCK and TDI, takes a trim code after the key, and leaves test mode on the key's complement. You measure the trip point at the mid code 4, compute the code that brings it nearest to 1.080 V, and blow that code into the trim fuses.
 
-Every figure below comes from the tester bench, which runs this procedure on the whole monitor as transistors with the test-mode logic co-simulated in Icarus (`signoff sim signoff/fujrel.toml tester --corner CORNER`), or from the testdown bench or the divider's netlist where named. In both benches, the comparator core (pair, stack and bias) is simulated from its extracted layout and the other blocks from their schematics.
+Every figure below comes from the tester bench, which runs this procedure on the whole monitor as transistors with the test-mode logic co-simulated in Icarus (`signoff sim signoff/fujrel.toml tester --corner CORNER` on the benches of commit 668d810, whose figures the sign-off run of commit 6342a26 repeated), or from the testdown bench or the divider's netlist where named. In both benches, the comparator core (pair, stack and bias) is simulated from its extracted layout and the other blocks from their schematics.
 
 ## Pins
 
