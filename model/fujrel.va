@@ -36,7 +36,7 @@ module fujrel(VDD, VSS, VREF, FORCE, TEST_EN, TRIM2, TRIM1, TRIM0, NRST, TOUT);
     parameter real bad7 = 91.0 / 164 from (0:1);
     parameter real string_resistance = 2.39e6 from (0:inf);
 
-    // comparator, TAP minus VREF at each decision
+    // comparator, TAP minus VREF at each decision on a still rail
     parameter real offset_fall = 0.32e-3;
     parameter real offset_rise = 0.38e-3;
     parameter real response = 0.77e-6 from (0:inf);

@@ -133,7 +133,7 @@ The records that are too long for the sign-off run use the model and are kept in
 
 | Record | Result |
 |---|---|
-| runs/model_noise.txt | a 250 V/s ramp through the trip point with the noise bench's rail noise added as a seeded waveform, 20 seeds a corner: two BAD and two NRST edges in every run at 1 and 30 times the noise; at 100 times, two of the 20 runs at fast_hot gave four NRST edges at release, because the model's release threshold follows the noisy rail unfiltered |
+| runs/model_noise.txt | a 250 V/s ramp through the trip point with the noise bench's rail noise added as a seeded waveform, 20 seeds a corner: two BAD and two NRST edges in every run at 1 and 30 times the noise; at 100 times, one of the 20 runs at tt and two at fast_hot gave four NRST edges at release, because the model's release threshold follows the noisy rail unfiltered |
 | runs/model_temp.txt | every code's falling and rising trip point from -20 to 85 C, with the parameters extracted at each temperature; code 4 moves by 2.1 mV |
 | runs/model_immunity.txt | the least depth of a rail dip below the falling trip point that asserts NRST, against the dip's length from 0.1 to 100 us, with three lengths run on transistors beside it |
 
