@@ -1,11 +1,10 @@
 """Power-cycle and slow-ramp measurement"""
 
-import math
 import os
 import sys
 from dataclasses import dataclass
 
-from .record import RecordError, crossing, read, value_at
+from .record import RecordError, crossing, crossings, read, value_at
 
 NAMES = ("time", "rail", "nrst", "bad", "bias", "bias_ok", "cap")
 US = 1e-6
@@ -130,16 +129,6 @@ def releases(record, schedule, supply, rise):
     return found
 
 
-def _rises(time, values, level, after, before):
-    """Every time between after and before at which values rise through level."""
-    found = []
-    while (when := crossing(time, values, level, rising=True, after=after, before=before)) is not None:
-        found.append(when)
-        # go on from the sample after this crossing, since a later search starts at a segment's end
-        after = next((moment for moment in time if moment > when), math.inf)
-    return found
-
-
 def early_good_margins(record, schedule, supply, rise):
     """For each ramp from 0 V, the rail at which BIAS_OK rises for good, less the highest rail
     at which BAD read GOOD before the rail reached the rising trip point, in volts.
@@ -162,9 +151,9 @@ def early_good_margins(record, schedule, supply, rise):
         elif value_at(time, record["bad"], passed) < value_at(time, half, passed):
             top = rise
         else:
-            top = value_at(time, rail, _rises(time, record["bad"], half, since, passed)[-1])
+            top = value_at(time, rail, list(crossings(time, record["bad"], half, True, since, passed))[-1])
         if value_at(time, record["bias_ok"], passed) > value_at(time, half, passed):
-            good = (_rises(time, record["bias_ok"], half, since, passed) or [since])[-1]
+            good = (list(crossings(time, record["bias_ok"], half, True, since, passed)) or [since])[-1]
         else:
             good = crossing(time, record["bias_ok"], half, rising=True, after=passed)
         found.append(value_at(time, rail, good) - top if good is not None else None)

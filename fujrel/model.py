@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .record import RecordError, crossing, read, value_at
+from .record import RecordError, crossing, crossings, read, value_at
 from .trim import ROOT, TARGET, _bits, _circuit
 from .trip import Record as TripRecord, measure as trip_measure
 
@@ -312,22 +312,10 @@ def model_release(record):
     release = crossing(time, record["nrst"], half, rising=True)
     if release is None:
         raise ModelError("model: NRST never rises")
-    falls = [when for when in every_crossing(time, record["bad"], half, rising=False) if when < release]
+    falls = [when for when in crossings(time, record["bad"], half, rising=False) if when < release]
     if not falls:
         raise ModelError("model: NRST rises before BAD falls")
     return release - falls[-1]
-
-
-def every_crossing(time, values, level, rising):
-    """Every time at which values cross a level, a number or a list, in one direction."""
-    found = []
-    for index in range(len(time) - 1):
-        low = level[index] if isinstance(level, list) else level
-        high = level[index + 1] if isinstance(level, list) else level
-        a, b = values[index] - low, values[index + 1] - high
-        if (a < 0 <= b) if rising else (a > 0 >= b):
-            found.append(time[index] + a / (a - b) * (time[index + 1] - time[index]))
-    return found
 
 
 # Decks
@@ -542,13 +530,17 @@ def model_deck(header, vdd, parameters=PARAMETERS, prefix="model"):
 
 # Running
 
-def _start(folder, name, text):
+def start_run(folder, name, text, environment=None):
+    """Write a deck and start ngspice on it in the background, logging beside it."""
     (folder / f"{name}.sp").write_text(text)
     log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=environment)
+    return process, log
 
 
-def _finish(folder, name, job):
+def finish_run(folder, name, job):
+    """Wait for a run that start_run began, and fail on any ngspice error in its log."""
     process, log = job
     code = process.wait()
     log.close()
@@ -560,13 +552,13 @@ def _finish(folder, name, job):
 
 def _simulate(folder, name, text):
     print(f"model: simulating {name}", flush=True)
-    return _finish(folder, name, _start(folder, name, text))
+    return finish_run(folder, name, start_run(folder, name, text))
 
 
 def run(folder, header, netlist, vdd, vref, corner):
     # The transistors' ramp is the longest run, so it starts first and runs beside the block benches
     print("model: simulating the transistors on the falling ramp", flush=True)
-    transistors = _start(folder, "transistors", transistor_deck(header, netlist))
+    transistors = start_run(folder, "transistors", transistor_deck(header, netlist))
     try:
         # The ratios are read at the target trip point, so that the switches sit as they do at the trip
         rail = TARGET
@@ -617,12 +609,12 @@ def run(folder, header, netlist, vdd, vref, corner):
         raise
     if transistors[0].poll() is None:
         print("model: waiting for the transistors", flush=True)
-    _finish(folder, "transistors", transistors)
+    finish_run(folder, "transistors", transistors)
 
-    start = 50 * US
+    ramp_start = 50 * US
     model_record = read(folder / "model_ramp.txt", RAMP_NAMES)
-    transistor_fall = falling_trip(read(folder / "transistors.txt", RAMP_NAMES), start)
-    model_fall = falling_trip(model_record, start)
+    transistor_fall = falling_trip(read(folder / "transistors.txt", RAMP_NAMES), ramp_start)
+    model_fall = falling_trip(model_record, ramp_start)
     trip = trip_measure(TripRecord(**model_record))
     release = model_release(read(folder / "model_release.txt", RELEASE_NAMES))
     return {

@@ -42,16 +42,20 @@ def read(path, names, end=None):
     return {name: list(column) for name, column in zip(names, zip(*rows))}
 
 
-def crossing(time, values, level, rising, after=-math.inf, before=math.inf):
-    """First time after a given time at which values cross a level, or None."""
+def crossings(time, values, level, rising, after=-math.inf, before=math.inf):
+    """Every time, within the samples that reach past after and before, at which values cross a level, a number or a list."""
     for index in range(len(time) - 1):
         if time[index + 1] <= after or time[index] >= before:
             continue
         a, b = values[index] - _at(level, index), values[index + 1] - _at(level, index + 1)
         if (a < 0 <= b) if rising else (a > 0 >= b):
             share = a / (a - b)
-            return time[index] + share * (time[index + 1] - time[index])
-    return None
+            yield time[index] + share * (time[index + 1] - time[index])
+
+
+def crossing(time, values, level, rising, after=-math.inf, before=math.inf):
+    """First time after a given time at which values cross a level, or None."""
+    return next(crossings(time, values, level, rising, after, before), None)
 
 
 def _at(level, index):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from fujrel import model, trim  # noqa: E402
-from fujrel.record import RecordError, read  # noqa: E402
+from fujrel.record import RecordError, crossings, read  # noqa: E402
 from fujrel.trip import Record as TripRecord, measure as trip_measure  # noqa: E402
 
 CONFIG = "signoff/fujrel.toml"
@@ -58,7 +58,7 @@ def reference():
 def signoff(bench, corner, name, at=None):
     """One bench at one corner through signoff sim, and the folder of its run."""
     out = OUT / name
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out.relative_to(ROOT))]
     if at:
         command += ["--at", at]
     print(f"records: {' '.join(command[1:])}", flush=True)
@@ -99,12 +99,10 @@ def deck(card, vdd, code, rail, end, extra=(), save="v(vdd) v(ndut#bad) v(nrst)"
 
 def simulate(folder, text, environment=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", log):
-        raise RecordFailure(f"ngspice failed in {folder}")
+    try:
+        model.finish_run(folder, "run", model.start_run(folder, "run", text, environment))
+    except model.ModelError as error:
+        raise RecordFailure(f"{error} in {folder}") from None
     return read(folder / "record.txt", ("time", "rail", "bad", "nrst"))
 
 
@@ -144,7 +142,7 @@ def noise():
                 record = simulate(OUT / f"noise_runs/{corner}_x{scale}_{seed}", text)
                 half = [volts / 2 for volts in record["rail"]]
                 first = next(row for row, when in enumerate(record["time"]) if when >= start - 10 * US)
-                edges = [len(model.every_crossing(record["time"][first:], record[name][first:], half[first:], rising))
+                edges = [len(list(crossings(record["time"][first:], record[name][first:], half[first:], rising)))
                          for name in ("bad", "nrst") for rising in (True, False)]
                 counts.append((edges[0] + edges[1], edges[2] + edges[3]))
             bad = [count for count, _ in counts]

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from fujrel import model
-from fujrel.record import RecordError, read
+from fujrel.record import RecordError, crossings, read
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,9 +165,9 @@ def test_falling_trip_swapped_edge_fails():
 
 def test_every_crossing_in_each_direction():
     time, values = [0, 1, 2, 3, 4, 5, 6], [1, -1, 1, -1, 1, -1, 3]
-    assert model.every_crossing(time, values, 0, rising=False) == [0.5, 2.5, 4.5]
-    assert model.every_crossing(time, values, 0, rising=True) == [1.5, 3.5, 5.25]
-    assert model.every_crossing(time, values, [2] * 7, rising=True) == [5.75]
+    assert list(crossings(time, values, 0, rising=False)) == [0.5, 2.5, 4.5]
+    assert list(crossings(time, values, 0, rising=True)) == [1.5, 3.5, 5.25]
+    assert list(crossings(time, values, [2] * 7, rising=True)) == [5.75]
 
 
 def test_release_counts_from_the_last_fall_of_bad():
