@@ -24,48 +24,12 @@ Vtck tck_source 0 PWL(0 0 1u 0)
 Vtdi tdi_source 0 PWL(0 0 1u 0)
 
 .control
-* key 16'hA5C3, LSB first, at 10 MHz
-* TDI changes on the falling edge of TCK and is taken on the rising edge, half a period later.
-let key = 42435
-let start = 100u
-let period = 100n
-let edge = 2n
-let tck = vector(200) * 0
-let tdi = vector(100) * 0
-let clocks = 2
-let datas = 2
-let bit = 0
-let level = 0
-while bit < 16
-  let at = start + bit * period
-  let value = tester * (floor(key / 2^bit) - 2 * floor(key / 2^(bit + 1)))
-  if value ne level
-    let tdi[datas] = at
-    let tdi[datas + 1] = level
-    let tdi[datas + 2] = at + edge
-    let tdi[datas + 3] = value
-    let datas = datas + 4
-    let level = value
-  end
-  let tck[clocks] = at + period / 2
-  let tck[clocks + 2] = at + period / 2 + edge
-  let tck[clocks + 3] = tester
-  let tck[clocks + 4] = at + period
-  let tck[clocks + 5] = tester
-  let tck[clocks + 6] = at + period + edge
-  let clocks = clocks + 8
-  let bit = bit + 1
-end
-if level ne 0
-  let tdi[datas] = at + period
-  let tdi[datas + 1] = level
-  let tdi[datas + 2] = at + period + edge
-  let datas = datas + 4
-end
-let tck_points = tck[0, clocks - 1]
-let tdi_points = tdi[0, datas - 1]
-alter @vtck[pwl] = tck_points
-alter @vtdi[pwl] = tdi_points
+* shift the key 16'hA5C3 at 100 us, LSB first, at 10 MHz
+* The second burst is empty, because ngspice cannot index a vector of one element.
+compose starts values 100u 0
+compose words values 42435 0
+compose lengths values 16 0
+source $ROOT/benches/key_bursts.ngs
 
 save v(vdd) v(nrst) v(half) v(test_en) v(xdut.xdelay.cap)
 tran 20n 360u 0 100n

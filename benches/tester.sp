@@ -35,49 +35,7 @@ let words[2] = 65535 - key
 compose lengths values 19 19 16
 
 * build TCK and TDI at 10 MHz
-* TDI changes on the falling edge of TCK and is taken on the rising edge, half a period later.
-let period = 100n
-let edge = 2n
-let tck = vector(1000) * 0
-let tdi = vector(1000) * 0
-let clocks = 2
-let datas = 2
-let burst = 0
-while burst < length(starts)
-  let bit = 0
-  let level = 0
-  while bit < lengths[burst]
-    let at = starts[burst] + bit * period
-    let value = tester * (floor(words[burst] / 2^bit) - 2 * floor(words[burst] / 2^(bit + 1)))
-    if value ne level
-      let tdi[datas] = at
-      let tdi[datas + 1] = level
-      let tdi[datas + 2] = at + edge
-      let tdi[datas + 3] = value
-      let datas = datas + 4
-      let level = value
-    end
-    let tck[clocks] = at + period / 2
-    let tck[clocks + 2] = at + period / 2 + edge
-    let tck[clocks + 3] = tester
-    let tck[clocks + 4] = at + period
-    let tck[clocks + 5] = tester
-    let tck[clocks + 6] = at + period + edge
-    let clocks = clocks + 8
-    let bit = bit + 1
-  end
-  if level ne 0
-    let tdi[datas] = at + period
-    let tdi[datas + 1] = level
-    let tdi[datas + 2] = at + period + edge
-    let datas = datas + 4
-  end
-  let burst = burst + 1
-end
-let tck_points = tck[0, clocks - 1]
-let tdi_points = tdi[0, datas - 1]
-alter @vtck[pwl] = tck_points
-alter @vtdi[pwl] = tdi_points
+source $ROOT/benches/key_bursts.ngs
 
 save v(vdd) v(force) v(tout) v(half) v(nrst) v(xdut.bad) v(test_en) v(trim2) v(trim1) v(trim0)
 tran 20n 1520u 0 100n
