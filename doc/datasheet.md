@@ -93,7 +93,7 @@ Over -20 to 85 C the falling trip point at code 4 moves by 2.2 mV at tt, because
 
 ## Current budget
 
-The supply bench feeds each block through its own ammeter and measures after release at tt, 1.2 V and 27 C.
+The supply bench feeds each block through its own ammeter and measures after release at tt, 1.2 V and 27 C. The shares below come from the sign-off run of commit 6278e47, with the pair, the stack and the bias extracted.
 
 | Block | Budget | Measured |
 |---|---|---|
@@ -104,7 +104,7 @@ The supply bench feeds each block through its own ammeter and measures after rel
 | Schmitt trigger and delay | 0.20 uA | 0.002 uA |
 | total | 2.00 uA | 1.518 uA |
 
-The same run gives 1.613 uA with the rail held at 1.0 V (BAD) and 1.193 uA from VDD in test mode, when FORCE carries the divider's 0.433 uA.
+The supply run of `make datasheet-runs` at tt on the circuits of commit d06c8c2 gives the same 1.518 uA after release, 1.613 uA with the rail held at 1.0 V (BAD) and 1.193 uA from VDD in test mode, when FORCE carries the divider's 0.433 uA.
 
 ## Trim and test mode
 
@@ -137,7 +137,7 @@ The records that are too long for the sign-off run use the model and are kept in
 | runs/model_temp.txt | every code's falling and rising trip point from -20 to 85 C, with the parameters extracted at each temperature; code 4 moves by 2.1 mV |
 | runs/model_immunity.txt | the least depth of a rail dip below the falling trip point that asserts NRST, against the dip's length from 0.1 to 100 us, with three lengths run on transistors beside it |
 
-A dip shorter than 0.5 us must be deeper than 300 mV to assert NRST, a 2 us dip about 20 mV, and a dip longer than 20 us asserts it at any depth. At 1 us the model needs 104 mV where the transistors need 62 to 74 mV, because the model leaves out the rail's coupling into the comparator.
+In the immunity record (runs/model_immunity.txt), a dip shorter than 0.5 us must be deeper than 300 mV to assert NRST, a 2 us dip about 20 mV, and a dip longer than 20 us asserts it at any depth. At 1 us the model needs 104 mV where the transistors need 62 to 74 mV, because the model leaves out the rail's coupling into the comparator.
 
 ## Layout
 
