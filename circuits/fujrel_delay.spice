@@ -18,12 +18,12 @@ XMB2N CLEAR BAD_N VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMB3N CLEAR TEST_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMB2P CLEAR BAD_N BX VDD sg13_lv_pmos w=1.2u l=0.5u
 XMB3P BX TEST_EN VDD VDD sg13_lv_pmos w=1.2u l=0.5u
-XMS1 CAP CLEAR VSS VSS sg13_lv_nmos w=0.3u l=4u ; long, so its leakage stays well below the charge current at fast_hot
+XMS1 CAP CLEAR VSS VSS sg13_lv_nmos w=0.3u l=4u ; long for low leakage, but still a few nA at fast_hot, so CAP needs tens of nA
 
 * clear while the bias is not good
 XMO1N BIAS_N BIAS_OK VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMO1P BIAS_N BIAS_OK VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMS2 CAP BIAS_N VSS VSS sg13_lv_nmos w=0.3u l=4u ; long, so its leakage stays well below the charge current at fast_hot
+XMS2 CAP BIAS_N VSS VSS sg13_lv_nmos w=0.3u l=4u ; as XMS1, a few nA of leakage at fast_hot
 
 * threshold inverter
 XMTN TRIP CAP VSS VSS sg13_lv_nmos w=0.3u l=1u ; plain inverter, its threshold follows VDD / 2

@@ -104,7 +104,7 @@ XR89 S89 S88 VSS rhigh w=0.5u l=4.225u
 XR90 S90 S89 VSS rhigh w=0.5u l=4.225u
 XR91 S91 S90 VSS rhigh w=0.5u l=4.225u
 
-* trim span, taps S91 to S98, 10.3 to 11.6 mV of trip a step
+* trim span, taps S91 to S98, 10.8 to 12.3 mV of trip a step by the ratios
 XR92 S92 S91 VSS rhigh w=0.5u l=4.225u
 XR93 S93 S92 VSS rhigh w=0.5u l=4.225u
 XR94 S94 S93 VSS rhigh w=0.5u l=4.225u

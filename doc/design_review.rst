@@ -141,7 +141,7 @@ proposal. The reader worked the cases by the resistor ratios and ran no simulati
    * - The proposal's code table had code 5 at 1.0680 V (it is 1.0693 V) and
        called the step a uniform 10.8 mV.
      - minor
-     - The step is given as a range, 10.3 to 11.6 mV of trip.
+     - The step is given as a range, 10.8 to 12.3 mV of trip by the ratios.
      - trim reach test
    * - Code 7 leaves less overdrive on the 1.2 to 1.0 V step, and the assert
        delay is judged at code 4 only.
