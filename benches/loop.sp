@@ -37,61 +37,8 @@ Ctout tout 0 1p
 .control
 save vdd out2 xstack.mid gate3
 
-* find the balance, coarse then in 10 uV steps, each sweep falling from the GOOD side
-* The first point of a sweep needs an operating point of its own, which converges more easily with OUT2 high.
-* A crossing counts only where the points on each side of it agree, because one unconverged point can jump across mid-rail.
-* A sweep without a crossing leaves the balance unset, and the lines that use it void the run.
-op
-let high = v(vdd)
-let low = high - 0.3
-let step = -1m
-foreach stage coarse fine
-  dc Vrail $&high $&low $&step
-  let sweep = v(vdd)
-  let margin = v(out2) - 0.5 * v(vdd)
-  let count = length(margin)
-  let index = 2
-  let found = 0
-  while index lt count - 2
-    let before = margin[index - 2] * margin[index - 1]
-    let change = margin[index - 1] * margin[index]
-    let after = (margin[index] * margin[index + 1] gt 0) and (margin[index] * margin[index + 2] gt 0)
-    if (found eq 0) and (before gt 0) and (change le 0) and after
-      let rail_balance = sweep[index - 1] + (sweep[index] - sweep[index - 1]) * margin[index - 1] / (margin[index - 1] - margin[index])
-      let found = 1
-    end
-    let index = index + 1
-  end
-  if found eq 0
-    echo "OUT2 never crosses mid-rail in the $stage sweep"
-    unlet rail_balance
-    break
-  end
-  echo "$stage crossing at $&rail_balance V"
-  let high = rail_balance + 2m
-  let low = rail_balance - 2m
-  let step = -10u
-end
-echo "rail_v = $&rail_balance"
-
-* settle at the balance
-* Tighten the tolerance here only, because at 70 dB of gain the default leaves OUT2 off by tenths of a volt, and the sweeps converge badly at slow_cold with it tight.
-* A failed operating point falls back to a transient one that leaves the loop unsettled and OUT2 near the rail.
-* Step the rail a few microvolts either side until OUT2 sits near mid-rail, and if it never does, the unset rail_op voids the run.
-set balance = "$&rail_balance"
-option reltol=1e-6
-foreach offset 0 5u -5u 10u -10u 20u -20u
-  let trial = $balance + $offset
-  set trial = "$&trial"
-  alter Vrail dc = $trial
-  op
-  if abs(v(out2) - 0.5 * v(vdd)) lt 0.2 * v(vdd)
-    set rail_op = "$trial"
-    break
-  end
-  echo "OUT2 is off mid-rail at $trial V"
-end
-echo "rail_op_v = $rail_op"
+* find the balance and settle there
+source $ROOT/benches/balance.ngs
 let out2_v = v(out2)
 let mid_v = v(xstack.mid)
 let gate3_v = v(gate3)

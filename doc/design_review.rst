@@ -224,3 +224,64 @@ clone and at crossings outside the three corners.
      - A row holds the margin between BIAS_OK's rise and the top of any early
        GOOD band at 20 mV at least.
      - early_good_margin; cycle bench at ss_hot_bcs in ``make crossings``
+
+Review of the signed-off monitor before the macro
+-------------------------------------------------
+
+These findings came from running the project on a clean clone as a new user
+would and from reading the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - ``make cycle``, the README's first command, stops on a clean clone
+     because no layout, OSDI model or cosimulation image has been built.
+     - serious
+     - Every make target that runs signoff builds what its configuration
+       names first, and .ci/run runs ``make cycle`` before ``make check``.
+     - .ci/run on a clean clone
+   * - The supply bench copies the top's wiring to put an ammeter on each
+       block, so a change of the top must be copied by hand and the drawn
+       macro is not what is measured.
+     - minor
+     - The supply bench reads the top and the core as they are, places their
+       blocks at the deck's top level, where ngspice's ``.probe`` can reach
+       them (it ignores nested instances), and reads each block's current at
+       its supply terminal. It prints the table at the three corners.
+     - supply bench (stack_budget at every corner); tests/test_supply.py
+   * - The stack draws 417 nA while BAD at fast_hot against its 0.4 uA
+       budget.
+     - minor
+     - 0.03 uA of the 0.2 uA for the Schmitt trigger and the delay moves to
+       the stack, whose share becomes 0.43 uA. The Schmitt trigger and the
+       delay draw 124 nA together while BAD at fast_hot.
+     - stack_budget at every corner
+   * - The loop and noise benches repeat the same balance search, and the
+       loop bench's fall-back path printed a literal ``$rail_op`` and went on
+       to a figure when no offset brought OUT2 near mid-rail.
+     - minor
+     - One script, benches/balance.ngs, finds the balance and settles there
+       for both. Where no offset brings OUT2 near mid-rail, the vector that
+       it prints is never set and the run is void.
+     - loop and noise benches; the void runs below
+   * - Two comments misled the next design step: the delay's clear switches
+       were said to leak well below the charge current, which fails at a few
+       nanoamps, and the divider's step was given as 10.3 to 11.6 mV.
+     - minor
+     - The comments now say that the switches leak a few nanoamps at
+       fast_hot and that the step is 10.8 to 12.3 mV by the ratios.
+     - reading
+
+The balance script's two void paths were each run once at tt. With the
+reference at 0.75 V (``signoff sim signoff/fujrel.toml loop --corner tt --at
+vref=0.75``) the trip lies above the supply, the coarse sweep prints "OUT2
+never crosses mid-rail", and every run gave no value. With a scratch copy of
+benches/balance.ngs whose mid-rail window is zero, every offset printed "OUT2
+is off mid-rail", the print of rail_op_v failed, and every run gave no value,
+although the deck went on to print a phase margin. In both cases the loop rows
+were reported as not measured.
