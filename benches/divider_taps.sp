@@ -52,6 +52,8 @@ foreach state 0 1
       echo "fall_v_c$code = $&trip"
       if $code = 4
         set fall4 = $&trip
+        let ppm = 1e6 * (alpha * 171 / 95 - 1)
+        set fall_ppm = $&ppm
         let current = -@vdd[i]
         let resistance = (v(vdd) - v(xdut.top)) / current
         let microamps = 1e6 * current
@@ -63,6 +65,8 @@ foreach state 0 1
       echo "rise_v_c$code = $&trip"
       if $code = 4
         set rise4 = $&trip
+        let ppm = 1e6 * (alpha * 164 / 88 - 1)
+        set rise_ppm = $&ppm
       end
     end
   end
@@ -73,6 +77,10 @@ let hyst_mv = 1000 * ($rise4 - $fall4)
 echo "hyst_mv = $&hyst_mv"
 echo "string_ua = $string_ua"
 echo "vdd_switch_ohm = $vdd_switch_ohm"
+
+* code 4 ratios against their unit counts, 95 of 171 and 88 of 164
+echo "fall_ratio_ppm = $fall_ppm"
+echo "rise_ratio_ppm = $rise_ppm"
 
 * probe the tap gate at code 4 with BAD low
 alter vbad dc = 0

@@ -29,6 +29,13 @@ meas tran fall_v find v(out2_src) when v(bad)=v(half) rise=1
 let hyst_mv = 1000 * (rise_v - fall_v)
 echo "hyst_mv = $&hyst_mv"
 
+* thresholds named by BAD's edge, in percent of the rail
+* BAD falls as OUT2 rises through rise_v, and rises as OUT2 falls through fall_v.
+let bad_fall_pct = 100 * rise_v / vecmax(v(vdd))
+let bad_rise_pct = 100 * fall_v / vecmax(v(vdd))
+echo "bad_fall_pct = $&bad_fall_pct"
+echo "bad_rise_pct = $&bad_rise_pct"
+
 * TOUT with TEST_EN low and high
 meas tran tout_good_off_v find v(tout) at=100u
 meas tran tout_good_on_v find v(tout) at=300u

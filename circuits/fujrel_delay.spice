@@ -42,18 +42,4 @@ XMG2P NRST_N BIAS_OK VDD VDD sg13_lv_pmos w=2.4u l=0.5u
 XMDN NRST NRST_N VSS VSS sg13_lv_nmos w=2u l=1u ; 1u conducts about 60 times more than 0.13u at a 0.4 V rail at slow_cold
 XMDP NRST NRST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ; lifts 1 pF to half the rail in about 3.5 ns, narrow to keep NRST_N off VDD
 
-* estimated wire loads
-Cw_I1 I1 VSS 1f
-Cw_I2 I2 VSS 1f
-Cw_I3 I3 VSS 1f
-Cw_CAP CAP VSS 5f
-Cw_BAD_N BAD_N VSS 1f
-Cw_BX BX VSS 1f
-Cw_CLEAR CLEAR VSS 2f
-Cw_BIAS_N BIAS_N VSS 2f
-Cw_TRIP TRIP VSS 2f
-Cw_FULL FULL VSS 2f
-Cw_GX GX VSS 1f
-Cw_NRST_N NRST_N VSS 3f
-
 .ends fujrel_delay

@@ -295,37 +295,4 @@ XMS7P SEL7 SELB7 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMG7N TAP SEL7 S98 VSS sg13_lv_nmos w=1u l=0.13u
 XMG7P TAP SELB7 S98 VDD sg13_lv_pmos w=2u l=0.13u
 
-* estimated wire loads
-Cw_TOP TOP VSS 5f
-Cw_TEST_ENB TEST_ENB VSS 2f
-Cw_TAP TAP VSS 5f
-Cw_S7 S7 VSS 3f
-Cw_T0B T0B VSS 2f
-Cw_T1B T1B VSS 2f
-Cw_T2B T2B VSS 2f
-Cw_SEL0 SEL0 VSS 2f
-Cw_SEL1 SEL1 VSS 2f
-Cw_SEL2 SEL2 VSS 2f
-Cw_SEL3 SEL3 VSS 2f
-Cw_SEL4 SEL4 VSS 2f
-Cw_SEL5 SEL5 VSS 2f
-Cw_SEL6 SEL6 VSS 2f
-Cw_SEL7 SEL7 VSS 2f
-Cw_SELB0 SELB0 VSS 2f
-Cw_SELB1 SELB1 VSS 2f
-Cw_SELB2 SELB2 VSS 2f
-Cw_SELB3 SELB3 VSS 2f
-Cw_SELB4 SELB4 VSS 2f
-Cw_SELB5 SELB5 VSS 2f
-Cw_SELB6 SELB6 VSS 2f
-Cw_SELB7 SELB7 VSS 2f
-Cw_S91 S91 VSS 2f
-Cw_S92 S92 VSS 2f
-Cw_S93 S93 VSS 2f
-Cw_S94 S94 VSS 2f
-Cw_S95 S95 VSS 2f
-Cw_S96 S96 VSS 2f
-Cw_S97 S97 VSS 2f
-Cw_S98 S98 VSS 2f
-
 .ends fujrel_divider

@@ -29,13 +29,4 @@ XMTD TOUTB TEST_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMTN TOUT TOUTB VSS VSS sg13_lv_nmos w=2u l=0.13u ; 1 pF pad load
 XMTP TOUT TOUTB VDD VDD sg13_lv_pmos w=4u l=0.13u ; 1 pF pad load
 
-* estimated wire loads
-* NT floats while TEST_EN is low, and with 1 fF here the decision edge stalled ngspice.
-Cw_NX NX VSS 5f
-Cw_PX PX VSS 5f
-Cw_SB SB VSS 5f
-Cw_GOOD GOOD VSS 5f
-Cw_NT NT VSS 5f
-Cw_TOUTB TOUTB VSS 5f
-
 .ends fujrel_schmitt
