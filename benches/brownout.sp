@@ -1,5 +1,4 @@
 Fujrel deep brown-out held at steps from 1.0 V down to 0.4 V
-.include ../circuits/fujrel_core.spice
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 

@@ -1,5 +1,4 @@
 Fujrel power cycle with brown-out, collapse and second ramp
-.include ../circuits/fujrel_core.spice
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 

@@ -1,5 +1,4 @@
 Fujrel stack settling in the GOOD and BAD holds
-.include ../circuits/fujrel_core.spice
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 

@@ -1,5 +1,4 @@
 Fujrel 1 ms power-up ramp
-.include ../circuits/fujrel_core.spice
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 

@@ -1,5 +1,4 @@
 Fujrel power-down in test mode and the next ramp, with the test-mode logic
-.include ../circuits/fujrel_core.spice
 .include ../circuits/fujrel_top.spice
 .include monitor_logic.spice
 

@@ -1,5 +1,4 @@
 Fujrel tester procedure with the test-mode logic, force-pin sweep against a rail sweep
-.include ../circuits/fujrel_core.spice
 .include ../circuits/fujrel_top.spice
 .include monitor_logic.spice
 

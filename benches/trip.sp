@@ -1,5 +1,4 @@
 Fujrel falling and rising trip points at one trim code
-.include ../circuits/fujrel_core.spice
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 

@@ -1,6 +1,7 @@
 * Fujrel comparator core
 .include fujrel_pair.spice
 .include fujrel_stack.spice
+.include fujrel_bias.spice
 
 .subckt fujrel_core VDD VSS TAP VREF OUT2 NBIAS PBIAS BIAS_OK
 XPAIR VDD VSS TAP VREF NBIAS OUT1 fujrel_pair

@@ -1,4 +1,8 @@
 * Fujrel monitor top
+.include fujrel_divider.spice
+.include fujrel_core.spice
+.include fujrel_schmitt.spice
+.include fujrel_delay.spice
 
 .subckt fujrel_top VDD VSS VREF FORCE TEST_EN TRIM2 TRIM1 TRIM0 NRST TOUT
 XDIV VDD VSS FORCE TEST_EN TRIM2 TRIM1 TRIM0 BAD TAP fujrel_divider

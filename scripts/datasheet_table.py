@@ -32,6 +32,8 @@ CHARACTERISTICS = [
     ("Model falling trip less the transistors'", "fujrel", ["model_agreement"], "model and transistors"),
     ("Gain of the input pair", "core", ["pair_gain"], "extracted cell"),
     ("Phase margin of the stack alone", "core", ["stack_phase_margin"], "extracted cell"),
+    ("Release delay after the rising trip, whole macro", "macro", ["macro_release"], "extracted macro"),
+    ("Highest nRST from a 0.4 V rail up to release, whole macro", "macro", ["macro_low_ramp"], "extracted macro"),
 ]
 
 
@@ -77,11 +79,12 @@ def noise_line(folder):
             f"{max(values):.4g} | uV rms | noise | transistors, .noise |")
 
 
-def main(datasheet, run_name, fujrel_folder, core_folder):
-    folders = {"fujrel": Path(fujrel_folder), "core": Path(core_folder)}
+def main(datasheet, run_name, fujrel_folder, core_folder, macro_folder):
+    folders = {"fujrel": Path(fujrel_folder), "core": Path(core_folder), "macro": Path(macro_folder)}
     tables = {name: read_values(folder / "spec" / "values.csv") for name, folder in folders.items()}
     lines = [START, "", f"Figures of {run_name}, over the corners tt, slow_cold and fast_hot and the mismatch samples "
-             "that each row runs. The pair, the stack and the bias are simulated from their extracted layouts.", "",
+             "that each row runs. All six cells are simulated from their extracted layouts, and the rows marked extracted macro "
+             "from the extraction of the whole macro.", "",
              "| Parameter | Min | Typ | Max | Unit | Rows | Source |", "|---|---|---|---|---|---|---|"]
     for parameter, config, names, source in CHARACTERISTICS:
         figures, units = tables[config]
@@ -100,6 +103,7 @@ def main(datasheet, run_name, fujrel_folder, core_folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: python3 scripts/datasheet_table.py DATASHEET RUN_NAME FUJREL_RUN_FOLDER CORE_RUN_FOLDER")
+    if len(sys.argv) != 6:
+        sys.exit("usage: python3 scripts/datasheet_table.py DATASHEET RUN_NAME FUJREL_RUN_FOLDER CORE_RUN_FOLDER "
+                 "MACRO_RUN_FOLDER")
     main(*sys.argv[1:])

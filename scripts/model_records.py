@@ -22,7 +22,7 @@ LIMITS = ROOT / "signoff" / "fujrel.limits.toml"
 OUT = ROOT / "build" / "model" / "records"
 OSDI = ROOT / "build" / "osdi" / "fujrel.osdi"
 STIMULUS = ROOT / "benches" / "stimulus.spice"
-OPTIONS = ".option method=gear maxord=2 reltol=1e-4 itl4=100 chgtol=1e-16 trtol=1"
+OPTIONS = ".option method=gear maxord=2 reltol=1e-4 itl4=100 chgtol=1e-16 trtol=1 rshunt=1e12"
 US = 1e-6
 
 # Noise record

@@ -23,7 +23,7 @@ def rows(report):
 
 
 def main(readme_path, run_name, *report_paths):
-    lines = [START, "", f"Figures of {run_name}. In every row that simulates the monitor, the pair, the stack and the bias are simulated from their extracted layouts and the other blocks from their schematics. The logic rows come from Icarus and the OpenROAD flow, and model_agreement and model_hysteresis from the Verilog-A model.", ""]
+    lines = [START, "", f"Figures of {run_name}. The rows of configuration fujrel simulate the monitor with all six cells extracted one by one and joined by the schematic top, those of configuration macro run on the extraction of the whole drawn macro, tracks between the cells included, and those of configuration core judge each drawn cell alone from its extraction. The logic rows come from Icarus and the OpenROAD flow, and model_agreement and model_hysteresis from the Verilog-A model.", ""]
     for report_path in report_paths:
         report = json.loads(Path(report_path).read_text())
         print(f"results: {report['name']} verdict {report['verdict']}")

@@ -21,7 +21,7 @@ The comparator amplifies with a stacked three-transistor gain stage and its dc-c
  └─────────────────────┘
 ```
 
-The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/, the test-mode logic is rtl/fujrel_test.sv, and the model is model/fujrel.va. The pair, the stack and the bias are drawn by layout/core.py and simulated from their extraction. The other blocks are schematics with their own estimated wire loads.
+The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/, the test-mode logic is rtl/fujrel_test.sv, and the model is model/fujrel.va. Every block is drawn, and the six cells are placed as one macro, fujrel_top, with its pins at its edge, a LEF abstract and an xschem symbol (circuits/fujrel_top.sym). Every simulation of the monitor runs on the extracted layouts.
 
 The divider is 171 equal rhigh units of 14.0 kohm. Codes 0 to 7 tap 91 to 98 units above VSS, so code 4 falls at 0.6 x 171 / 95 = 1.080 V, and the bottom 7 units, bypassed while BAD, give 34 to 44 mV of hysteresis by the ratios. The eight codes bring any untrimmed trip point from 1.04 to 1.12 V within 5.9 mV of 1.080 V by the ratios (tests/test_trim.py).
 
@@ -42,9 +42,22 @@ The pair takes 0.03 uA of the bias's share, because its cascoded inputs raise th
 
 ## Layout
 
-![The pair, the stack and the bias as drawn](doc/core_layout.png)
+![The macro fujrel_top, rendered from its GDS by scripts/render_layout.py](doc/layout/fujrel_top.png)
 
-layout/core.py draws the pair, the stack and the bias from the kit's PCells with straight tracks of its own, and `make gds` writes them to build/gds. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, the bias's 1 to 4 pair is a centroid row (dummy, A A B A A, dummy) and its 18 rppd units lie in one row with a dummy at each end. In the stack, M3, M1 and M2 lie one above the other at the cell's left, the sense amplifier's PMOS sit over their NMOS fold with MID and the sense nets rising in Metal3 among their devices, and Cf with its rsil (four units of 25 um, a dummy at each end) lies under the fold. signoff/core.toml judges DRC, LVS, extraction and one row a cell.
+The macro measures 388.9 um by 186.5 um (0.0725 mm2). layout/core.py draws the pair, the stack and the bias, and layout/divider.py, layout/schmitt.py and layout/delay.py draw the other three cells, each from the kit's PCells with straight tracks of its own. layout/macro.py places the six cells and joins them, and layout/lef.py writes the macro's LEF abstract from its drawn pins. `make gds` writes every cell and the macro to build/gds and the LEF to build/lef/fujrel_top.lef. scripts/render_layout.py renders the pictures in doc/layout from the GDS with the kit's layer colours.
+
+The divider, the Schmitt trigger and the delay stand mirrored in the left column with their ports facing one channel of Metal3 trunks, and the pair and the stack face the same channel from the right, so that TAP, OUT2 and BAD stay short. The bias has a channel of its own. Metal4 tracks run from each trunk to its ports and join the two channels under the cells, and VDD and VSS run as 2 um trunks and tracks. In the shared channel the rails lie between the digital trunks (BAD, TRIM2..0, TEST_EN, NRST, TOUT) and the analog ones (TAP, VREF). The analog pins (VREF, FORCE) are on the south edge, and the digital pins and the supplies on the north edge.
+
+| Cell | Size | Matching and placement |
+|---|---|---|
+| divider | 101.0 x 81.9 um | 171 rhigh units in three rows of 57 at a 1.4 um pitch, a dummy at each end of every row, the hysteresis segment and the tap units inside the middle row, each tap gate above its unit, the VDD and FORCE switches side by side in one orientation |
+| pair | 104.7 x 70.0 um | input pair and cascodes, mirror and self-cascodes in common-centroid rows with dummies at both ends |
+| stack | 101.2 x 96.9 um | M3, M1 and M2 one above the other, the sense PMOS over their NMOS fold with MID and the sense nets rising among their devices, Cf with its rsil (four units of 25 um, a dummy at each end) under the fold |
+| bias | 136.6 x 158.5 um | the 1 to 4 pair as a centroid row (dummy, A A B A A, dummy), 18 rppd units in one row with a dummy at each end |
+| Schmitt trigger | 30.7 x 41.7 um | one PMOS row over one NMOS row, BAD on one spine beside VDD and away from TOUT |
+| delay | 45.5 x 59.8 um | the charge mirror's four units in one row between dummies, the 1.6 pF cap_cmim over the logic rows with the clear switches at the end of the NMOS row under its plate |
+
+signoff/core.toml judges the DRC, LVS and extraction of every cell and one or two rows of each cell alone. signoff/macro.toml judges the macro's DRC, LVS (the top's schematic includes its children), extraction and LEF, and runs the power cycle on the extraction of the whole macro. A planted fault crosses the TRIM1 and TRIM0 tracks between the pins and the divider, and LVS catches it.
 
 ## Results
 
@@ -131,9 +144,9 @@ The project needs ngspice 45 with XSPICE's d_cosim, Icarus Verilog, OpenVAF, Yos
 On a fresh machine two commands do all the set-up:
 
     make cycle      # simulates the whole monitor through the power cycle at tt and writes doc/cycle_tt.png
-    make check      # runs the Python tests, builds the layouts and runs signoff run on every configuration in signoff/
+    make check      # runs the Python tests, builds the layouts and the LEF and runs signoff run on every configuration in signoff/
 
-Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). `make check` is the command that CI runs (.ci/run). Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with the pair, the stack and the bias extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/. `make model-noise`, `make model-temp` and `make model-immunity` run the model's long records (a slow ramp with the rail noise added, every trim code over temperature, and the depth of a rail dip that asserts NRST against its length, with three points on transistors) into runs/. `make logic` and `make flow` run the logic's Icarus bench and its OpenROAD flow alone. `make datasheet-runs` then `make datasheet` redraw the datasheet's plots.
+Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). .ci/run runs `make cycle`, then `make check`, as a new user would. Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with all six cells extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner on the schematics. `make gds` builds the layouts and the LEF alone, and `make pictures` renders doc/layout from them. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/. `make model-noise`, `make model-temp` and `make model-immunity` run the model's long records (a slow ramp with the rail noise added, every trim code over temperature, and the depth of a rail dip that asserts NRST against its length, with three points on transistors) into runs/. `make logic` and `make flow` run the logic's Icarus bench and its OpenROAD flow alone. `make datasheet-runs` then `make datasheet` redraw the datasheet's plots.
 
 ![VDD, NRST and BAD, then the timing capacitor and BIAS_OK, through the power cycle at tt](doc/cycle_tt.png)
 
@@ -141,7 +154,7 @@ The plot comes from `make cycle` at commit 6278e47, with the pair, the stack and
 
 ## Verification
 
-`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/, except the command benches model, logic, flow and trim. They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
+`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/, except the command benches model, logic, flow, trim and supply. Every simulation uses rshunt=1e12 (1 Tohm from every node to ground), because the extraction leaves each resistor body on a node of its own tied to ground through 1e15 ohm, and those nodes held the time step down (doc/design_notes.md). They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -152,7 +165,7 @@ The plot comes from `make cycle` at commit 6278e47, with the pair, the stack and
 | cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, then a drop to 1.00 V and a 0.5 mV/us rise from 1.06 V that finds the rising trip point, measured by fujrel/cycle.py | rise_v, assert_us, release_us, decision_lag_us, nrst_peak_pct, bias_start_v, early_good_margin_mv, errors |
 | slowramp | 1 ms ramp from 0 V, then the same slow rise | rise_v, release_us, nrst_peak_pct, bias_start_v, early_good_margin_mv |
 | tester | the tester procedure with the logic co-simulated through d_cosim: power-up with the logic's test flag at 0, the key, code 4 and code 5 swept on FORCE at a 1.2 V supply, the exit, then a rail sweep read at the pin | error_mv, exit_edges, steps_failed, powerup_nrst_pct |
-| supply | supply current after release, held at 1.0 V, and in test mode below the trip, with each block's share | idle_ua, bad_ua, test_ua |
+| supply | supply current after release, held at 1.0 V, and in test mode below the trip, and each block's share, read by ngspice's .probe at each block's supply terminal after fujrel/supply.py has placed the blocks of the top and the core, as their netlists hold them, at the deck's top level | idle_ua, bad_ua, test_ua, idle_BLOCK_na, held_BLOCK_na |
 | brownout | rail held at 1.0 to 0.4 V in 0.1 V steps, each entered from the full rail | errors, nrst_peak_pct |
 | testdown | power-up with the logic's test flag at 1, the key, a power-down in test mode, then a second ramp, with the logic co-simulated | powerup_nrst_pct, nrst_peak_pct, cap_mv |
 | settle | rail held at the supply (GOOD) and at 1.0 V (BAD), MID over the last 20 us of each hold | mid_pp_mv |
@@ -160,6 +173,6 @@ The plot comes from `make cycle` at commit 6278e47, with the pair, the stack and
 | logic | the logic's self-checking Icarus bench around a behavioural monitor, with a reset test that fails on any unknown output (benches/logic_tb.sv) | failures |
 | flow | the logic through the stock OpenROAD flow for ihp-sg13g2 at a 10 MHz TCK, timed at the slow and fast corners with a 5 % derate (fujrel/flow.py, flow/) | setup_slack_ns, hold_slack_ns, violations |
 
-`signoff run signoff/core.toml` judges the drawn cells alone at the same corners: core_pair (gain from TAP to OUT1 with OUT1 at the stack's threshold), core_stack (the loop's margin on the stack alone, opened between LOOP and GATE3 with OUT1 fed through 10 Mohm) and core_bias (one NBIAS unit's current after a 10 us ramp).
+`signoff run signoff/core.toml` judges the six drawn cells alone at the same corners: divider_taps (the ratio at code 4 with BAD low and high against its unit counts, with the wires' resistance extracted), core_pair (gain from TAP to OUT1 with OUT1 at the stack's threshold), core_stack (the loop's margin on the stack alone, opened between LOOP and GATE3 with OUT1 fed through 10 Mohm), core_bias (one NBIAS unit's current after a 10 us ramp), schmitt_levels (the two thresholds on OUT2 on a slow triangle) and cell_delay (the release from BAD's fall with PBIAS from a 100 nA bench unit). `signoff run signoff/macro.toml` judges the drawn macro with its LEF, and runs the cycle bench on the extraction of the whole macro at the three corners.
 
 The release is counted from the rail's crossing of the rising trip point, which each power-cycle run measures on its own slow rise, so the comparator's lag at power-up (decision_lag_us) counts against the release. early_good_margin_mv is the rail at which BIAS_OK rises less the top of any band in which BAD reads GOOD before the rail reaches the trip, so that the release cannot start early. A figure that cannot be found is printed as nan, so that its row fails. Open items, with their reasons, are in signoff/pending. The findings of the design review and the bench that covers each are in doc/design_review.rst, and the failures met during design in doc/design_notes.md.

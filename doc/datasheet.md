@@ -141,6 +141,32 @@ In the immunity record (runs/model_immunity.txt), a dip shorter than 0.5 us must
 
 ## Layout
 
-![The pair, the stack and the bias as drawn](core_layout.png)
+![The macro fujrel_top, rendered from its GDS by scripts/render_layout.py](layout/fujrel_top.png)
 
-The comparator core is drawn by layout/core.py from the PDK's PCells, and the sign-off simulates it from its extraction. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, and the bias's 1 to 4 pair is a centroid row. In the stack, M3, M1 and M2 lie one above the other, and Cf with its rsil lies under the sense amplifier's fold. The divider, the Schmitt trigger and the release delay are not drawn yet, and are simulated from their schematics with estimated wire loads. The test-mode logic is placed and routed on its own by the PDK's stock OpenROAD flow (flow/), with no routing violation and a worst setup slack of 8.85 ns and hold slack of 0.134 ns at a 10 MHz TCK, over the slow and fast corners with a 5 % derate, in the sign-off run of commit e434fc3.
+The monitor is one macro, fujrel_top, of 388.95 um by 186.45 um (0.0725 mm2) on Metal1 to TopMetal1, with its six cells placed by layout/macro.py. `make gds` builds its GDS (build/gds/fujrel_top.gds) and its LEF abstract (build/lef/fujrel_top.lef) from the layout scripts, and circuits/fujrel_top.sym is its xschem symbol, with the pins in the order of the subcircuit in circuits/fujrel_top.spice. Every pin is a 0.4 um wide Metal3 stub at the macro's edge (2 um for VDD and VSS), and x is the stub's centre from the macro's lower-left corner.
+
+| Pin | Edge | x (um) | Direction |
+|---|---|---|---|
+| VREF | south | 124.95 | analog in |
+| FORCE | south | 116.55 | analog in |
+| TRIM2 | north | 104.55 | digital in |
+| TRIM1 | north | 105.75 | digital in |
+| TRIM0 | north | 106.95 | digital in |
+| TEST_EN | north | 108.15 | digital in |
+| TOUT | north | 110.55 | digital out |
+| NRST | north | 111.75 | digital out |
+| VSS | north | 118.65 | ground |
+| VDD | north | 121.65 | supply |
+
+To place the macro, read the LEF with the technology LEF of the PDK's OpenROAD platform and place it as a block (CLASS BLOCK, origin at the lower-left corner). The LEF obstructs Metal1, Metal2, Metal4, Metal5 and TopMetal1 over the whole macro and every Metal3 shape but the pin stubs, so route to the pins on Metal3 from outside the edge, and keep your own wiring off the macro. VREF and FORCE carry microamps and less into high-impedance nodes: route them away from switching lines. The macro's own VDD and VSS tracks are 2 um wide and carry about 2.6 uA at the most, so they drop nanovolts.
+
+| Cell | Layout |
+|---|---|
+| divider | ![divider](layout/fujrel_divider.png) |
+| pair | ![pair](layout/fujrel_pair.png) |
+| stack | ![stack](layout/fujrel_stack.png) |
+| bias | ![bias](layout/fujrel_bias.png) |
+| Schmitt trigger | ![Schmitt trigger](layout/fujrel_schmitt.png) |
+| delay | ![delay](layout/fujrel_delay.png) |
+
+The divider's 171 units lie in three rows of 57 with a dummy at each end of every row, with the hysteresis segment and the tap units inside the middle row and each tap gate above its unit. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, and the bias's 1 to 4 pair is a centroid row. In the stack, M3, M1 and M2 lie one above the other, and Cf with its rsil lies under the sense amplifier's fold. The delay's charge mirror is one row of four units between dummies, and its 1.6 pF capacitor lies over the logic rows with the clear switches under the edge of its plate. Every simulation of the monitor runs on the extracted cells, and the power cycle also runs on the extraction of the whole macro. The test-mode logic is placed and routed on its own by the PDK's stock OpenROAD flow (flow/), with no routing violation and a worst setup slack of 8.85 ns and hold slack of 0.134 ns at a 10 MHz TCK, over the slow and fast corners with a 5 % derate, in the sign-off run of commit e434fc3.

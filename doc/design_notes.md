@@ -201,3 +201,35 @@ Fix: the reset test checks an xor reduction of the outputs for x and z.
 ## Model returned wrong values from nested functions
 Cause: OpenVAF returned wrong values from nested analog function calls.
 Fix: the model's smooth step and mix are macros.
+
+## Via pads too close in the Schmitt trigger's short devices
+Cause: the source and drain strips of a 0.13 um device are 0.51 um apart, so the kit's 2 x 2 Metal1 to Metal2 via pad came within 0.08 um of the other strip (M1.b), and the Metal2 to Metal3 pads beside the risers left Metal2 notches (M2.b) in the Schmitt trigger's first DRC run.
+Fix: the Schmitt trigger's layout uses a 1 x 2 cut Metal1 to Metal2 via and a single-cut Metal2 to Metal3 via.
+
+## BAD's own wiring against its power-up coupling
+Cause: in the drawn Schmitt trigger BAD's wiring adds about 4 fF to VSS and 1 fF to TOUT against XCBAD's 14 fF to VDD, so on a 10 us ramp at slow_cold BAD dropped 216 mV below the rail at mid-ramp on the extraction (schmitt_powerup bench), against 174 mV on the schematic.
+Fix: BAD's spine lies beside VDD and away from TOUT, which halved its coupling to TOUT. The capacitor sizes are unchanged, and the power cycle on the extracted macro, where BAD also runs to the divider and the delay, judges the result (macro_early_good_margin, macro_low_ramp).
+
+## Via pad against the NRST driver's supply stub
+Cause: in the delay's first drawing the VDD stub of the 0.13 um NRST driver PMOS passed 0.08 um from its drain's Metal1 to Metal2 via pad on the NRST track, against 0.18 um (M1.b).
+Fix: that via is moved 0.3 um to the right and joined back in Metal1.
+
+## Bench bias unit below ground at a low rail
+Cause: the delay cell's bench first fed its PBIAS unit from a fixed 100 nA source, which drove PBIAS far below ground while the rail was near 0 V.
+Fix: the bench current ramps with the rail, and PBIAS dips 41 mV at most (slow_cold).
+
+## Power cycle on the extracted macro took 18 minutes
+Cause: the extraction gives each resistor body a node of its own, tied to ground through 1e15 ohm and coupled to the string nodes and its neighbours by tenths of a femtofarad. The drawn divider brings 173 such nodes. The power cycle at tt took 18 min on the extracted macro and more than 13 min with the six cells extracted one by one, against 2.5 min with the divider as a schematic. Grounding the bodies' couplings in a copy of the netlist brought it back to 2.2 min, so the nearly floating nodes, not the number of elements, held the time step down.
+Fix: rshunt=1e12 in the [spice] options of every configuration, which puts 1 Tohm (1.2 pA at the full rail) from every node to ground. The power cycle on the extracted macro at tt then took 2.6 min, and its figures moved by under 0.02 us (release, assert), 0.1 mV (rise, BIAS_OK margin) and 0.0004 % of the rail (NRST from 0.4 V). A shunt of 1e10 moved the rising trip point by 15 mV, so it was not used.
+
+## VDD shorted to FORCE in the drawn divider
+Cause: the kit's two-finger PCell draws each Metal1 strip twice, so the divider's script, which mapped the strips in order to source, drain and source, put a switch's drain on a source strip, and LVS found VDD and FORCE shorted.
+Fix: the script drops duplicate strips by their x before it maps them.
+
+## Metal2 notches between close vias in the divider
+Cause: the divider's one-column vias, chosen because the kit's 2 x 2 pad would reach the neighbouring drain stub 0.51 um away, left gaps under 0.21 um above and below a 0.4 um track where two vias sat close together, and the first DRC run found 40 M2.b errors.
+Fix: Metal2 fills the track between vias closer than 0.8 um.
+
+## Divider risers too close
+Cause: the S7 riser landed 0.13 um from SELB3's riser, and the script's own spacing check stopped the build.
+Fix: the SELB risers of codes 3 to 7 rise at a clear x.
