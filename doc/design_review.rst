@@ -153,8 +153,9 @@ proposal. The reader worked the cases by the resistor ratios and ran no simulati
        counts would move with a wrong tap and hide it.
      - minor
      - The trim figures come from the waveforms only. The unit counts, read
-       from the divider's netlist, place each code's ramp window and feed the
-       reach test.
+       from the divider's netlist, place each code's ramp window, choose which
+       codes lie within one step of the target once mid code is measured,
+       and feed the reach test.
      - trim bench, tests/test_trim.py
 
 Review of the first transistor design

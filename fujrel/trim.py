@@ -17,6 +17,9 @@ VREF = 0.6
 RAIL_TOP = 1.32
 # Each code's ramp spans the untrimmed window, scaled from mid code to the code's own trip point
 SPAN = 0.045
+# A code is simulated only where mid code's trip, scaled by the ratios, puts it within one step of the target.
+# The steps are 10.8 to 12.3 mV, so the nearest code always lies inside this band.
+BAND = 0.0125
 
 
 class NetlistError(ValueError):
@@ -182,6 +185,13 @@ def window(code, string):
     return middle * (1 + SPAN / TARGET), middle * (1 - SPAN / TARGET)
 
 
+def candidates(trip_mid, string, target=TARGET):
+    """The codes other than mid code whose falling trip, scaled from mid code's by the ratios, lies within
+    BAND of the target."""
+    return [code for code in CODES if code != MID
+            and abs(trip_mid * nominal(code, string) / nominal(MID, string) - target) < BAND]
+
+
 def deck(header, netlist, vdd, string):
     top = max(vdd, RAIL_TOP)
     start, stop = window(MID, string)
@@ -205,14 +215,21 @@ def deck(header, netlist, vdd, string):
         ".control",
         "save v(vdd) v(half) v(xdut.bad)",
     ]
-    for code in CODES:
+    # Measure mid code first, then only the codes that its trip scaled by the ratios puts near the target
+    for code in (MID, *(code for code in CODES if code != MID)):
         start, stop = window(code, string)
-        lines += [f"alterparam {name} = {value}" for name, value in _bits(code).items()]
-        lines += [f"alterparam start = {start:.4f}", f"alterparam stop = {stop:.4f}"]
-        lines += ["reset", f"tran 20n {60e-6 + ramp:.6e} 0 100n",
+        block = [f"alterparam {name} = {value}" for name, value in _bits(code).items()]
+        block += [f"alterparam start = {start:.4f}", f"alterparam stop = {stop:.4f}"]
+        block += ["reset", f"tran 20n {60e-6 + ramp:.6e} 0 100n",
                   "meas tran decision when v(xdut.bad)=v(half) rise=1 td=40u",
                   "meas tran trip find v(vdd) at=$&decision",
-                  f'echo "code {code} trip $&trip"', "destroy all"]
+                  f'echo "code {code} trip $&trip"']
+        if code == MID:
+            lines += block + ['set trip_mid = "$&trip"', "destroy all"]
+            continue
+        scale = nominal(code, string) / nominal(MID, string)
+        lines += [f"let predicted = $trip_mid * {scale:.8f}", f"if abs(predicted - {TARGET}) lt {BAND}",
+                  *block, "destroy all", "else", f'echo "code {code} skipped"', "end"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -231,13 +248,17 @@ def main():
     print(f"trim: string of {string.units} units, code 0 taps {string.below}, segment {string.segment}", flush=True)
     path = Path(folder) / "trim.sp"
     path.write_text(deck(header, netlist, vdd, string))
-    print(f"trim: searching {len(CODES)} codes in {path}", flush=True)
+    print(f"trim: measuring code {MID}, then the codes within {1e3 * BAND:.1f} mV of the target, in {path}", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / "trim.log").write_text(log)
     trips = {int(code): float(volts) for code, volts in re.findall(r"(?m)^code (\d) trip (\S+)$", log)}
-    if result.returncode != 0 or re.search(r"(?m)^Error|failed", log) or sorted(trips) != list(CODES):
-        print(f"trim: ngspice failed or measured {len(trips)} of {len(CODES)} codes, see trim.log", file=sys.stderr)
+    skipped = {int(code) for code in re.findall(r"(?m)^code (\d) skipped$", log)}
+    expected = sorted([MID, *candidates(trips[MID], string)]) if MID in trips else None
+    if result.returncode != 0 or re.search(r"(?m)^Error|failed", log) or sorted(trips) != expected \
+            or sorted(set(trips) | skipped) != list(CODES) or set(trips) & skipped:
+        print(f"trim: ngspice failed, or measured codes {sorted(trips)} where the ratios ask for {expected}, "
+              "see trim.log", file=sys.stderr)
         return 1
     for code, volts in sorted(trips.items()):
         print(f"trim: code {code} falls at {volts:.5f} V")

@@ -114,6 +114,35 @@ def test_deck_sets_every_code(string):
     assert ".include cells.spice" in text
 
 
+def test_deck_measures_mid_code_first_and_skips_by_the_band(string):
+    text = trim.deck("header.spice", "cells.spice", 1.2, string)
+    assert text.index('echo "code 4 trip $&trip"') < min(text.index(f'echo "code {code} trip $&trip"')
+                                                         for code in (0, 1, 2, 3, 5, 6, 7))
+    for code in (0, 1, 2, 3, 5, 6, 7):
+        assert f'echo "code {code} skipped"' in text
+    assert 'echo "code 4 skipped"' not in text
+    assert f"lt {trim.BAND}" in text
+
+
+@pytest.mark.parametrize("trip_mid, codes", [
+    (1.080, [3, 5]),
+    (1.100, [5, 6]),
+    (1.060, [2, 3]),
+    (1.12, [7]),
+    (1.2, []),
+])
+def test_candidates_lie_within_a_step_of_the_target(string, trip_mid, codes):
+    assert trim.candidates(trip_mid, string) == codes
+
+
+def test_the_nearest_code_is_always_a_candidate(string):
+    for step in range(-400, 401):
+        trip_mid = 1.080 + step * 1e-4
+        trips = {code: trip_mid * trim.nominal(code, string) / trim.nominal(4, string) for code in trim.CODES}
+        nearest, _ = trim.best(trips)
+        assert nearest in [4, *trim.candidates(trip_mid, string)]
+
+
 @pytest.mark.parametrize("vdd", [1.2, 1.32])
 def test_rail_reaches_the_top_before_each_ramp(string, vdd):
     text = trim.deck("header.spice", "cells.spice", vdd, string)

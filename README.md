@@ -158,8 +158,8 @@ The plot comes from `make cycle` at commit 6278e47, with the pair, the stack and
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| trip | slow ramps down and up through both trip windows at code 4, measured by fujrel/trip.py | fall_v, rise_v, hyst_mv |
-| trim | the falling trip point at all eight codes in one ngspice process a sample, and the code nearest 1.080 V (fujrel/trim.py) | error_mv, code |
+| trip | slow ramps down and up through the trip windows of one code, placed by the code's nominal trip point, measured by fujrel/trip.py | fall_v, rise_v, hyst_mv |
+| trim | the falling trip point at mid code, then at each code that mid code's trip scaled by the ratios puts within 12.5 mV (one step) of 1.080 V, in one ngspice process a sample, and the measured code nearest 1.080 V (fujrel/trim.py) | error_mv, code |
 | noise | balance found by a DC sweep of the rail with the hysteresis held at GOOD, then .noise over 10 Hz to 1 MHz | rail_uv, dc_gain_db, gain_peak_db |
 | loop | loop gain of the dc-control loop at that balance, opened at M3's gate | pm_deg, crossover_hz |
 | cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, then a drop to 1.00 V and a 0.5 mV/us rise from 1.06 V that finds the rising trip point, measured by fujrel/cycle.py | rise_v, assert_us, release_us, decision_lag_us, nrst_peak_pct, bias_start_v, early_good_margin_mv, errors |
