@@ -471,12 +471,13 @@ def draw_resistor(layout, kind, count, length, first, x0=0.0):
     return x, bottom, base
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the comparator core's pair, stack and bias cells.")
+def write_cells(draws, description):
+    """Command line of a layout script: draw each cell and write it to a GDS of its own in the output folder."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("out", nargs="?", default="build/gds", help="output folder")
     folder = pathlib.Path(parser.parse_args().out)
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_pair, draw_stack, draw_bias):
+    for draw in draws:
         top = draw()
         library = gdstk.Library("fujrel", unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
@@ -484,6 +485,10 @@ def main():
         library.write_gds(path)
         (x0, y0), (x1, y1) = top.bounding_box()
         print(f"layout: wrote {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def main():
+    write_cells((draw_pair, draw_stack, draw_bias), "Draw the comparator core's pair, stack and bias cells.")
 
 
 if __name__ == "__main__":

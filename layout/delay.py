@@ -1,10 +1,8 @@
 # Release delay layout
 
-import argparse
-import pathlib
 
-import gdstk
 
+import core
 from core import METAL1, METAL3, METAL5, TOPMETAL1, Layout, kit_cell, nmos, pmos
 
 CELL_WIDTH = 34.0
@@ -108,17 +106,7 @@ def draw_delay():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the release delay cell.")
-    parser.add_argument("out", nargs="?", default="build/gds", help="output folder")
-    folder = pathlib.Path(parser.parse_args().out)
-    folder.mkdir(parents=True, exist_ok=True)
-    top = draw_delay()
-    library = gdstk.Library("fujrel", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    path = folder / f"{top.name}.gds"
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"layout: wrote {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    core.write_cells((draw_delay,), "Draw the release delay cell.")
 
 
 if __name__ == "__main__":

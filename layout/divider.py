@@ -1,10 +1,7 @@
 # Trip divider layout
 
-import argparse
 import math
-import pathlib
 
-import gdstk
 
 import core
 from core import METAL1, METAL2, METAL3, POLY, NWELL, TRACK_PITCH, TRACK_WIDTH, UNIT_GAP, kit_cell, nmos, pmos
@@ -456,17 +453,7 @@ def draw_divider():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the trip divider cell.")
-    parser.add_argument("out", nargs="?", default="build/gds", help="output folder")
-    folder = pathlib.Path(parser.parse_args().out)
-    folder.mkdir(parents=True, exist_ok=True)
-    top = draw_divider()
-    library = gdstk.Library("fujrel", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    path = folder / f"{top.name}.gds"
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"layout: wrote {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    core.write_cells((draw_divider,), "Draw the trip divider cell.")
 
 
 if __name__ == "__main__":

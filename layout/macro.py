@@ -1,8 +1,6 @@
 # Fujrel macro layout
 
-import argparse
 import math
-import pathlib
 
 import gdstk
 
@@ -239,24 +237,17 @@ def draw_top(cells):
     return macro.cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the Fujrel macro from its six cells.")
-    parser.add_argument("out", nargs="?", default="build/gds", help="output folder")
-    folder = pathlib.Path(parser.parse_args().out)
-    folder.mkdir(parents=True, exist_ok=True)
-
+def draw_macro():
     import delay
     import divider
     import schmitt
     cells = {cell.name: cell for cell in (divider.draw_divider(), core.draw_pair(), core.draw_stack(),
                                           core.draw_bias(), schmitt.draw_schmitt(), delay.draw_delay())}
-    top = draw_top(cells)
-    library = gdstk.Library("fujrel", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    path = folder / f"{top.name}.gds"
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"layout: wrote {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2")
+    return draw_top(cells)
+
+
+def main():
+    core.write_cells((draw_macro,), "Draw the Fujrel macro from its six cells.")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
 # Output Schmitt trigger layout
 
-import argparse
-import pathlib
 
-import gdstk
 
 import core
 from core import METAL2, METAL3, TOPMETAL1, SPINE_WIDTH, Layout, kit_cell, nmos, pmos
@@ -89,17 +86,7 @@ def draw_schmitt():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the output Schmitt trigger cell.")
-    parser.add_argument("out", nargs="?", default="build/gds", help="output folder")
-    folder = pathlib.Path(parser.parse_args().out)
-    folder.mkdir(parents=True, exist_ok=True)
-    top = draw_schmitt()
-    library = gdstk.Library("fujrel", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    path = folder / f"{top.name}.gds"
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"layout: wrote {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um, origin at ({x0:.2f}, {y0:.2f})")
+    core.write_cells((draw_schmitt,), "Draw the output Schmitt trigger cell.")
 
 
 if __name__ == "__main__":
