@@ -220,7 +220,7 @@ Fix: the bench current ramps with the rail, and PBIAS dips 41 mV at most (slow_c
 
 ## Power cycle on the extracted macro took 18 minutes
 Cause: the extraction gives each resistor body a node of its own, tied to ground through 1e15 ohm and coupled to the string nodes and its neighbours by tenths of a femtofarad. The drawn divider brings 173 such nodes. The power cycle at tt took 18 min on the extracted macro and more than 13 min with the six cells extracted one by one, against 2.5 min with the divider as a schematic. Grounding the bodies' couplings in a copy of the netlist brought it back to 2.2 min, so the nearly floating nodes, not the number of elements, held the time step down.
-Fix: rshunt=1e12 in the [spice] options of every configuration, which puts 1 Tohm (1.2 pA at the full rail) from every node to ground. The power cycle on the extracted macro at tt then took 2.6 min, and its figures moved by under 0.02 us (release, assert), 0.1 mV (rise, BIAS_OK margin) and 0.0004 % of the rail (NRST from 0.4 V). A shunt of 1e10 moved the rising trip point by 15 mV, so it was not used.
+Fix: rshunt=1e12 in the [spice] options of every configuration, which puts 1 Tohm (1.2 pA at the full rail) from every node to ground. The power cycle on the extracted macro at tt then took 2.6 min, and its figures moved by under 0.02 us (release, assert), 0.1 mV (rise, BIAS_OK margin) and 0.0004 % of the rail (NRST from 0.4 V). A shunt of 1e10 moved the rising trip point by 15 mV, so it was not used. The shunt also draws about 1 pA from each of the divider's extracted nodes, about 200 ppm of its string current: on the drawn divider alone at tt (signoff sim signoff/core.toml divider_taps at commit ee3dde3, then the same deck without rshunt) the ratio at code 4 reads -316.5 ppm with BAD low and -171.6 ppm with BAD high, against -100.7 and +33.4 ppm without the shunt, so every trip point simulated here reads about 0.23 mV above the part's.
 
 ## VDD shorted to FORCE in the drawn divider
 Cause: the kit's two-finger PCell draws each Metal1 strip twice, so the divider's script, which mapped the strips in order to source, drain and source, put a switch's drain on a source strip, and LVS found VDD and FORCE shorted.
