@@ -1,9 +1,11 @@
 # Comparator core layout
 
 import argparse
+import atexit
 import math
 import os
 import pathlib
+import shutil
 import sys
 import tempfile
 
@@ -14,6 +16,11 @@ sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/sourc
 import klayout.db  # noqa: E402
 
 sys.modules["pya"] = klayout.db
+# The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and
+# deletes it after loading, so two builds at once (the sign-off's fault copies) removed each other's files.
+# Each build loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="fujrel-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 GRID = 0.005
