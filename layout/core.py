@@ -187,18 +187,7 @@ class Layout:
             self.stub(x, pad_y, gates[unit.gate], width=0.3)
             self.via("Metal1", "Metal2", x, gates[unit.gate])
 
-        # sources and drains
-        for x, net in terminals:
-            if net in strapped:
-                self.stub(x, base + 0.1, base - 0.75, width=0.16)
-            elif net == rail:
-                self.stub(x, base + 0.1, tie_y, width=0.16)
-            else:
-                self.stub(x, base + 0.1, drains[net], width=0.16)
-                self.via("Metal1", "Metal2", x, drains[net])
-        for net in strapped:
-            left, right_x = [x for x, name in terminals if name == net]
-            self.shape(METAL1, left - 0.08, base - 0.45, right_x + 0.08, base - 0.75)
+        self.sources_and_drains(terminals, base, rail, strapped, drains, tie_y)
 
         # tracks and tie strip
         for net, y in gates.items():
@@ -214,6 +203,21 @@ class Layout:
         return Row(base, right, gates, drains)
 
     # Close the n-well of the rows above, with a substrate tie strip below it
+    def sources_and_drains(self, terminals, base, rail, strapped, drains, tie_y, **via_options):
+        """A row's source and drain strips: a strapped net joins its two strips under the row,
+        the rail runs down to the tie strip, and any other net rises to its Metal2 track."""
+        for x, net in terminals:
+            if net in strapped:
+                self.stub(x, base + 0.1, base - 0.75, width=0.16)
+            elif net == rail:
+                self.stub(x, base + 0.1, tie_y, width=0.16)
+            else:
+                self.stub(x, base + 0.1, drains[net], width=0.16)
+                self.via("Metal1", "Metal2", x, drains[net], **via_options)
+        for net in strapped:
+            left, right_x = [x for x, name in terminals if name == net]
+            self.shape(METAL1, left - 0.08, base - 0.45, right_x + 0.08, base - 0.75)
+
     def close_well(self):
         top, bottom = max(top for top, _ in self.well), min(bottom for _, bottom in self.well)
         self.shape(NWELL, -1.0, bottom, self.width + 1.0, top)

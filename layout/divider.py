@@ -140,18 +140,7 @@ class DividerLayout(core.Layout):
             self.stub(x, pad_y, gates[unit.gate], width=0.3)
             self.via("Metal1", "Metal2", x, gates[unit.gate], narrow=True)
 
-        # sources and drains
-        for x, net in pins:
-            if net in strapped:
-                self.stub(x, base + 0.1, base - 0.75, width=0.16)
-            elif net == rail:
-                self.stub(x, base + 0.1, tie_y, width=0.16)
-            else:
-                self.stub(x, base + 0.1, drains[net], width=0.16)
-                self.via("Metal1", "Metal2", x, drains[net], narrow=True)
-        for net in strapped:
-            left, right_x = [x for x, name in pins if name == net]
-            self.shape(METAL1, left - 0.08, base - 0.45, right_x + 0.08, base - 0.75)
+        self.sources_and_drains(pins, base, rail, strapped, drains, tie_y, narrow=True)
 
         # tracks and tie strip
         for net, low, high in gate_spans:
