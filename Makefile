@@ -20,10 +20,11 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Whole monitor through the power cycle at typical, with its plot
+# Whole monitor through the power cycle at typical on the extraction of the drawn macro, with its plot.
+# The macro's configuration runs the cycle once at a corner, where signoff/fujrel.toml's rows run it four times.
 cycle: $(SIGNOFF_INPUTS)
-	signoff sim signoff/fujrel.toml cycle --corner tt
-	$(PYTHON) scripts/plot_cycle.py build/signoff/fujrel.sim.cycle/spec/cycle/tt/cycle.txt doc/cycle_tt.png
+	signoff sim signoff/macro.toml cycle --corner tt
+	$(PYTHON) scripts/plot_cycle.py build/signoff/macro.sim.cycle/spec/cycle/tt/cycle.txt doc/cycle_tt.png
 
 check: test signoff
 
