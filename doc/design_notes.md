@@ -237,3 +237,7 @@ Fix: the SELB risers of codes 3 to 7 rise at a clear x.
 ## Layout builds at once removed each other's kit files
 Cause: the kit's PCell library preprocesses each of its modules into the temporary folder under a fixed name (/tmp/bondpad_code_pre.py, say) and deletes it after loading. The sign-off builds the GDS of its two divider faults in two copies at once, and one build deleted a file that the other was loading, so the hysteresis_segment_top build stopped with FileNotFoundError and its fault counted as uncaught. Six layout/delay.py runs at once failed three times in six before the fix.
 Fix: layout/core.py points the temporary folder at a folder of its own for each build before it loads the library, and removes it on exit. Six runs at once then all passed.
+
+## CI over its CPU budget
+Cause: the first clean-clone run of .ci/run with all six cells extracted (commit f3c73ad) took 28.7 minutes and 181.7 CPU-minutes on 8 cores, over the 180 CPU-minutes that a 2-core machine allows. `make cycle` ran the cycle bench of signoff/fujrel.toml at tt, which its rows run four times (the plain run, both ends of the rail and code 7), about 100 s each.
+Fix: `make cycle` runs the cycle bench of signoff/macro.toml, once at tt on the extraction of the whole macro, in about 1 minute. The next clean-clone run (commit 31e16cb) took 25.8 minutes and 166 CPU-minutes. A longer time step in the trip bench was tried and not taken: at tt the falling trip point read 1.078559 V with a largest step of 50 ns, 1.078560 V with 100 ns (as used) and 1.078604 to 1.078606 V with 200 to 500 ns, so a step of 200 ns would have saved about half of the bench's time for an error of 45 uV.
