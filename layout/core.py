@@ -202,7 +202,6 @@ class Layout:
         self.y = tie_y - 1.3
         return Row(base, right, gates, drains)
 
-    # Close the n-well of the rows above, with a substrate tie strip below it
     def sources_and_drains(self, terminals, base, rail, strapped, drains, tie_y, **via_options):
         """A row's source and drain strips: a strapped net joins its two strips under the row,
         the rail runs down to the tie strip, and any other net rises to its Metal2 track."""
@@ -218,6 +217,7 @@ class Layout:
             left, right_x = [x for x, name in terminals if name == net]
             self.shape(METAL1, left - 0.08, base - 0.45, right_x + 0.08, base - 0.75)
 
+    # Close the n-well of the rows above, with a substrate tie strip below it
     def close_well(self):
         top, bottom = max(top for top, _ in self.well), min(bottom for _, bottom in self.well)
         self.shape(NWELL, -1.0, bottom, self.width + 1.0, top)
