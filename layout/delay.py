@@ -1,7 +1,5 @@
 # Release delay layout
 
-
-
 import core
 from core import METAL1, METAL3, METAL5, TOPMETAL1, Layout, kit_cell, nmos, pmos
 

@@ -1,7 +1,5 @@
 # Output Schmitt trigger layout
 
-
-
 import core
 from core import METAL2, METAL3, TOPMETAL1, SPINE_WIDTH, Layout, kit_cell, nmos, pmos
 
