@@ -2,7 +2,7 @@ Fujrel power cycle with brown-out, collapse and second ramp
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 
-.param trim2=1 trim1=0 trim0=0
+.param trim4=0 trim3=0 trim2=1 trim1=0 trim0=0
 Vtest test_level 0 0
 
 * ramp, release, 1.0 V step, recovery, collapse, 10 us off, second ramp

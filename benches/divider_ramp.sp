@@ -19,8 +19,10 @@ VT1 t1_src 0 0
 RT1 t1_src trim1 10k
 VT0 t0_src 0 0
 RT0 t0_src trim0 10k
+RT4 trim4 0 10k
+RT3 trim3 0 10k
 
-XDUT vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
+XDUT vdd 0 force test_en trim4 trim3 trim2 trim1 trim0 bad tap fujrel_divider
 CTAP tap 0 20f
 
 .option method=gear reltol=1e-4

@@ -13,11 +13,13 @@ Rtest test_en 0 10k
 Rtrim2 vdd trim2 10k
 Rtrim1 trim1 0 10k
 Rtrim0 trim0 0 10k
+Rtrim4 trim4 0 10k
+Rtrim3 trim3 0 10k
 Rbad bad 0 10k
 Rforce force 0 10k
 
 * build the chain up to OUT1
-XDIV vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider
+XDIV vdd 0 force test_en trim4 trim3 trim2 trim1 trim0 bad tap fujrel_divider
 XBIAS vdd 0 nbias pbias bias_ok fujrel_bias
 XPAIR vdd 0 tap vref nbias out1 fujrel_pair
 

@@ -2,7 +2,7 @@ Fujrel stack settling in the GOOD and BAD holds
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 
-.param trim2=1 trim1=0 trim0=0
+.param trim4=0 trim3=0 trim2=1 trim1=0 trim0=0
 Vtest test_level 0 0
 Vforce force_source 0 0
 

@@ -2,7 +2,7 @@ Fujrel 1 ms power-up ramp
 .include ../circuits/fujrel_top.spice
 .include monitor.spice
 
-.param trim2=1 trim1=0 trim0=0
+.param trim4=0 trim3=0 trim2=1 trim1=0 trim0=0
 Vtest test_level 0 0
 
 * 1 ms ramp, then a drop to 1.00 V and a 0.5 mV/us rise from 1.06 V for the rising trip point

@@ -9,6 +9,10 @@ Rref vref_source vref 10k
 * control levels follow the rail, through 1k
 Btest test_source 0 V = v(test_level) * v(rail)
 Rtest test_source test_en 1k
+Btrim4 trim4_source 0 V = trim4 * v(rail)
+Rtrim4 trim4_source trim4 1k
+Btrim3 trim3_source 0 V = trim3 * v(rail)
+Rtrim3 trim3_source trim3 1k
 Btrim2 trim2_source 0 V = trim2 * v(rail)
 Rtrim2 trim2_source trim2 1k
 Btrim1 trim1_source 0 V = trim1 * v(rail)
@@ -26,6 +30,8 @@ Crail vdd 0 1n
 * pin capacitance of the driven inputs
 Cpin_vref vref 0 1p
 Cpin_test test_en 0 1p
+Cpin_trim4 trim4 0 1p
+Cpin_trim3 trim3 0 1p
 Cpin_trim2 trim2 0 1p
 Cpin_trim1 trim1 0 1p
 Cpin_trim0 trim0 0 1p

@@ -1,6 +1,21 @@
 * Fujrel trip divider
 
-.subckt fujrel_divider VDD VSS FORCE TEST_EN TRIM2 TRIM1 TRIM0 BAD TAP
+* One code's tap gate: a three-input NAND of the code's bit levels, its inverter, and the transmission gate from
+* the code's tap S to TAP. The divider places it once for each of the eight codes.
+.subckt fujrel_divider_gate VDD VSS A B C S TAP
+XMDA SELB A DA VSS sg13_lv_nmos w=1u l=0.13u ; three in series
+XMDB DA B DB VSS sg13_lv_nmos w=1u l=0.13u
+XMDC DB C VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMDPA SELB A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMDPB SELB B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMDPC SELB C VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMSN SEL SELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSP SEL SELB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMGN TAP SEL S VSS sg13_lv_nmos w=1u l=0.13u ; weak near 0.6 V with body effect
+XMGP TAP SELB S VDD sg13_lv_pmos w=2u l=0.13u ; carries most of the tap, keeps Ron well under 100 kohm
+.ends fujrel_divider_gate
+
+.subckt fujrel_divider VDD VSS FORCE TEST_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAD TAP
 
 * supply select
 XMTEN TEST_ENB TEST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -185,8 +200,17 @@ XR166 S166 S165 VSS rhigh w=0.5u l=4.225u
 XR167 S167 S166 VSS rhigh w=0.5u l=4.225u
 XR168 S168 S167 VSS rhigh w=0.5u l=4.225u
 XR169 S169 S168 VSS rhigh w=0.5u l=4.225u
-XR170 S170 S169 VSS rhigh w=0.5u l=4.225u
-XR171 TOP S170 VSS rhigh w=0.5u l=4.225u
+
+* fine trim at the top of the string: a fixed half unit, the TRIM3 half unit and the TRIM4 unit, 171 units in all
+* A half unit is two equal units in parallel, so every ratio is still built from equal units. Shorting the half
+* unit lowers the falling trip point by 0.6 x 0.5 / (91 + code), 3.1 to 3.3 mV, and the unit by twice that.
+XR170A S170 S169 VSS rhigh w=0.5u l=4.225u
+XR170B S170 S169 VSS rhigh w=0.5u l=4.225u
+XR171A S171 S170 VSS rhigh w=0.5u l=4.225u
+XR171B S171 S170 VSS rhigh w=0.5u l=4.225u
+XR172 TOP S171 VSS rhigh w=0.5u l=4.225u
+XMF3 S171 T3B S170 VDD sg13_lv_pmos w=30u l=0.13u ng=6 ; near VDD, so a PMOS with its gate at 0; about 65 ohm, so both switches in series move the trip under 0.2 mV
+XMF4 TOP T4B S171 VDD sg13_lv_pmos w=30u l=0.13u ng=6 ; copy of XMF3
 
 * hysteresis bypass
 XMBYP S7 BAD VSS VSS sg13_lv_nmos w=2u l=0.13u ; well under 1 kohm on, against 14 kohm a unit
@@ -198,101 +222,19 @@ XMIN1 T1B TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMIP1 T1B TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMIN2 T2B TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMIP2 T2B TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMIN3 T3B TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIP3 T3B TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMIN4 T4B TRIM4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIP4 T4B TRIM4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* code 0 select and gate
-XMD0A SELB0 T2B D0A VSS sg13_lv_nmos w=1u l=0.13u ; three in series
-XMD0B D0A T1B D0B VSS sg13_lv_nmos w=1u l=0.13u
-XMD0C D0B T0B VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD0P0 SELB0 T2B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD0P1 SELB0 T1B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD0P2 SELB0 T0B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS0N SEL0 SELB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS0P SEL0 SELB0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG0N TAP SEL0 S91 VSS sg13_lv_nmos w=1u l=0.13u ; weak near 0.6 V with body effect
-XMG0P TAP SELB0 S91 VDD sg13_lv_pmos w=2u l=0.13u ; carries most of the tap, keeps Ron well under 100 kohm
-
-* code 1 select and gate
-XMD1A SELB1 T2B D1A VSS sg13_lv_nmos w=1u l=0.13u
-XMD1B D1A T1B D1B VSS sg13_lv_nmos w=1u l=0.13u
-XMD1C D1B TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD1P0 SELB1 T2B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD1P1 SELB1 T1B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD1P2 SELB1 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS1N SEL1 SELB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS1P SEL1 SELB1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG1N TAP SEL1 S92 VSS sg13_lv_nmos w=1u l=0.13u
-XMG1P TAP SELB1 S92 VDD sg13_lv_pmos w=2u l=0.13u
-
-* code 2 select and gate
-XMD2A SELB2 T2B D2A VSS sg13_lv_nmos w=1u l=0.13u
-XMD2B D2A TRIM1 D2B VSS sg13_lv_nmos w=1u l=0.13u
-XMD2C D2B T0B VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD2P0 SELB2 T2B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD2P1 SELB2 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD2P2 SELB2 T0B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS2N SEL2 SELB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS2P SEL2 SELB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG2N TAP SEL2 S93 VSS sg13_lv_nmos w=1u l=0.13u
-XMG2P TAP SELB2 S93 VDD sg13_lv_pmos w=2u l=0.13u
-
-* code 3 select and gate
-XMD3A SELB3 T2B D3A VSS sg13_lv_nmos w=1u l=0.13u
-XMD3B D3A TRIM1 D3B VSS sg13_lv_nmos w=1u l=0.13u
-XMD3C D3B TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD3P0 SELB3 T2B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD3P1 SELB3 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD3P2 SELB3 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS3N SEL3 SELB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS3P SEL3 SELB3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG3N TAP SEL3 S94 VSS sg13_lv_nmos w=1u l=0.13u
-XMG3P TAP SELB3 S94 VDD sg13_lv_pmos w=2u l=0.13u
-
-* code 4 select and gate
-XMD4A SELB4 TRIM2 D4A VSS sg13_lv_nmos w=1u l=0.13u
-XMD4B D4A T1B D4B VSS sg13_lv_nmos w=1u l=0.13u
-XMD4C D4B T0B VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD4P0 SELB4 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD4P1 SELB4 T1B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD4P2 SELB4 T0B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS4N SEL4 SELB4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS4P SEL4 SELB4 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG4N TAP SEL4 S95 VSS sg13_lv_nmos w=1u l=0.13u
-XMG4P TAP SELB4 S95 VDD sg13_lv_pmos w=2u l=0.13u
-
-* code 5 select and gate
-XMD5A SELB5 TRIM2 D5A VSS sg13_lv_nmos w=1u l=0.13u
-XMD5B D5A T1B D5B VSS sg13_lv_nmos w=1u l=0.13u
-XMD5C D5B TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD5P0 SELB5 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD5P1 SELB5 T1B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD5P2 SELB5 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS5N SEL5 SELB5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS5P SEL5 SELB5 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG5N TAP SEL5 S96 VSS sg13_lv_nmos w=1u l=0.13u
-XMG5P TAP SELB5 S96 VDD sg13_lv_pmos w=2u l=0.13u
-
-* code 6 select and gate
-XMD6A SELB6 TRIM2 D6A VSS sg13_lv_nmos w=1u l=0.13u
-XMD6B D6A TRIM1 D6B VSS sg13_lv_nmos w=1u l=0.13u
-XMD6C D6B T0B VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD6P0 SELB6 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD6P1 SELB6 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD6P2 SELB6 T0B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS6N SEL6 SELB6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS6P SEL6 SELB6 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG6N TAP SEL6 S97 VSS sg13_lv_nmos w=1u l=0.13u
-XMG6P TAP SELB6 S97 VDD sg13_lv_pmos w=2u l=0.13u
-
-* code 7 select and gate
-XMD7A SELB7 TRIM2 D7A VSS sg13_lv_nmos w=1u l=0.13u
-XMD7B D7A TRIM1 D7B VSS sg13_lv_nmos w=1u l=0.13u
-XMD7C D7B TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMD7P0 SELB7 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD7P1 SELB7 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMD7P2 SELB7 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMS7N SEL7 SELB7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS7P SEL7 SELB7 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMG7N TAP SEL7 S98 VSS sg13_lv_nmos w=1u l=0.13u
-XMG7P TAP SELB7 S98 VDD sg13_lv_pmos w=2u l=0.13u
+* tap gates: code c taps S(91 + c), selected when TRIM2..0 equals c
+XG0 VDD VSS T2B T1B T0B S91 TAP fujrel_divider_gate
+XG1 VDD VSS T2B T1B TRIM0 S92 TAP fujrel_divider_gate
+XG2 VDD VSS T2B TRIM1 T0B S93 TAP fujrel_divider_gate
+XG3 VDD VSS T2B TRIM1 TRIM0 S94 TAP fujrel_divider_gate
+XG4 VDD VSS TRIM2 T1B T0B S95 TAP fujrel_divider_gate
+XG5 VDD VSS TRIM2 T1B TRIM0 S96 TAP fujrel_divider_gate
+XG6 VDD VSS TRIM2 TRIM1 T0B S97 TAP fujrel_divider_gate
+XG7 VDD VSS TRIM2 TRIM1 TRIM0 S98 TAP fujrel_divider_gate
 
 .ends fujrel_divider

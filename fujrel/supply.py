@@ -13,7 +13,7 @@ BLOCKS = {"fujrel_divider": "divider", "fujrel_pair": "pair", "fujrel_stack": "s
           "fujrel_schmitt": "schmitt", "fujrel_delay": "delay"}
 LEVELS = ("fujrel_core.spice", "fujrel_top.spice")
 TOP = "fujrel_top"
-BENCH_NETS = "vdd 0 vref force test_en trim2 trim1 trim0 nrst tout"
+BENCH_NETS = "vdd 0 vref force test_en trim4 trim3 trim2 trim1 trim0 nrst tout"
 FIGURES = ("idle_ua", "bad_ua", "test_ua", "force_ua")
 
 # released until 150 us, 1.0 V until 250 us, test mode from 260 us with FORCE below the trip from 300 us
