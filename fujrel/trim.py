@@ -154,8 +154,11 @@ def best(trips, target=TARGET):
     return code, 1e3 * (trips[code] - target)
 
 
-def _bits(code):
-    return {f"trim{bit}": (code >> bit) & 1 for bit in range(3)}
+def _bits(code, fine=0):
+    """Trim levels of a coarse code (TRIM2..0) and a fine setting (TRIM4..3)."""
+    levels = {f"trim{bit}": (code >> bit) & 1 for bit in range(3)}
+    levels.update({f"trim{3 + bit}": (fine >> bit) & 1 for bit in range(2)})
+    return levels
 
 
 def _circuit(name):
