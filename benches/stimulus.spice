@@ -7,17 +7,23 @@ Bref vref_source 0 V = v(rail) - 0.01 * ln(1 + exp((v(rail) - vref) / 0.01))
 Rref vref_source vref 10k
 
 * control levels follow the rail, through 1k
+* The trim levels are sources of their own, so that a search can alter them during a run.
 Btest test_source 0 V = v(test_level) * v(rail)
 Rtest test_source test_en 1k
-Btrim4 trim4_source 0 V = trim4 * v(rail)
+Vtrim4_level trim4_level 0 {trim4}
+Btrim4 trim4_source 0 V = v(trim4_level) * v(rail)
 Rtrim4 trim4_source trim4 1k
-Btrim3 trim3_source 0 V = trim3 * v(rail)
+Vtrim3_level trim3_level 0 {trim3}
+Btrim3 trim3_source 0 V = v(trim3_level) * v(rail)
 Rtrim3 trim3_source trim3 1k
-Btrim2 trim2_source 0 V = trim2 * v(rail)
+Vtrim2_level trim2_level 0 {trim2}
+Btrim2 trim2_source 0 V = v(trim2_level) * v(rail)
 Rtrim2 trim2_source trim2 1k
-Btrim1 trim1_source 0 V = trim1 * v(rail)
+Vtrim1_level trim1_level 0 {trim1}
+Btrim1 trim1_source 0 V = v(trim1_level) * v(rail)
 Rtrim1 trim1_source trim1 1k
-Btrim0 trim0_source 0 V = trim0 * v(rail)
+Vtrim0_level trim0_level 0 {trim0}
+Btrim0 trim0_source 0 V = v(trim0_level) * v(rail)
 Rtrim0 trim0_source trim0 1k
 
 * tester force pin, 10k source
