@@ -12,7 +12,7 @@ module fujrel_monitor_model #(
     input  real        vdd,
     input  real        force_pin,
     input  logic       test_en,
-    input  logic [2:0] trim,
+    input  logic [4:0] trim,
     output logic       nrst,
     output logic       tout
 );
@@ -23,21 +23,24 @@ module fujrel_monitor_model #(
   logic delay_reset;
   real  sense;
   real  ratio;
+  real  top;
   int   tap;
 
   // Compare the selected tap with the reference, on the bypassed string while BAD
+  // TRIM3 shorts half a unit and TRIM4 a whole unit at the top of the string.
   always @(vdd or force_pin or test_en or trim) begin
     test_mode = test_en === 1'b1;
     bias_ok   = vdd > BIAS_OK_V;
     sense     = test_mode ? force_pin : vdd;
-    tap       = CODE0_TAP + trim;
+    tap       = CODE0_TAP + trim[2:0];
+    top       = real'(UNITS) - 0.5 * trim[3] - 1.0 * trim[4];
     if (!bias_ok || $isunknown(trim)) begin
       bad = 1'b1;
     end else if (bad === 1'b1) begin
-      ratio = real'(tap - HYSTERESIS_UNITS) / real'(UNITS - HYSTERESIS_UNITS);
+      ratio = real'(tap - HYSTERESIS_UNITS) / (top - HYSTERESIS_UNITS);
       if (sense * ratio > VREF) bad = 1'b0;
     end else begin
-      ratio = real'(tap) / real'(UNITS);
+      ratio = real'(tap) / top;
       if (sense * ratio < VREF) bad = 1'b1;
     end
     tout        = test_mode && bias_ok && !bad;
@@ -66,22 +69,25 @@ module logic_tb;
   localparam real TCK_HALF_NS = 50.0;
   localparam real VREF = 0.6;
   localparam real TRIP_TOLERANCE = 1.0e-3;
+  localparam logic [4:0] MID_CODE = 5'b00100;
+  localparam logic [4:0] FUSE_CODE = 5'b01110;
 
   logic       tck = 1'b0;
   logic       tdi = 1'b0;
-  logic [2:0] trim_fuse = 3'b000;
+  logic [4:0] trim_fuse = 5'b00000;
   real        vdd = 0.0;
   real        force_pin = 0.0;
   logic       nrst;
   logic       tout;
   logic       test_en;
-  logic [2:0] trim;
+  logic [4:0] trim;
 
   int checks = 0;
   int failures = 0;
   int entries = 0;
   int nrst_falls = 0;
   int unknown_outputs = 0;
+  int trim_changes = 0;
   bit reset_seen = 1'b0;
 
   fujrel_test #(.KEY(KEY)) dut (
@@ -104,6 +110,7 @@ module logic_tb;
 
   // Count events that the checks look back on
   always @(posedge test_en) entries++;
+  always @(trim) trim_changes++;
 
   always @(negedge nrst) begin
     nrst_falls++;
@@ -149,8 +156,24 @@ module logic_tb;
     for (int i = 15; i >= 0; i--) shift_bit(word[i]);
   endtask
 
-  task automatic shift_code(input logic [2:0] code);
-    for (int i = 0; i < 3; i++) shift_bit(code[i]);
+  // Name a code by its coarse part and its fine bits TRIM4 TRIM3
+  function automatic string code_name(input logic [4:0] code);
+    return $sformatf("code %0d fine %02b", code[2:0], code[4:3]);
+  endfunction
+
+  // Shift five code bits LSB first, and check that the present code holds until the fifth
+  task automatic load_code(input logic [4:0] code, input logic [4:0] present);
+    int changes_before;
+    changes_before = trim_changes;
+    for (int i = 0; i < 4; i++) begin
+      shift_bit(code[i]);
+      check(trim === present, $sformatf("%s kept after code bit %0d", code_name(present), i + 1),
+            $sformatf("TRIM %05b", trim));
+    end
+    shift_bit(code[4]);
+    check(trim === code, {"five code bits load ", code_name(code)}, $sformatf("TRIM %05b", trim));
+    check(trim_changes == changes_before + 1, {"the five bits of ", code_name(code), " apply together"},
+          $sformatf("%0d changes of TRIM", trim_changes - changes_before));
   endtask
 
   // Flush the key window with zeros, so no pattern runs on from the one before
@@ -178,12 +201,16 @@ module logic_tb;
   endtask
 
   // Trip points by the divider's unit counts
-  function automatic real falling_trip(input int code);
-    return VREF * 171.0 / real'(91 + code);
+  function automatic real top_units(input logic [4:0] code);
+    return 171.0 - 0.5 * code[3] - 1.0 * code[4];
   endfunction
 
-  function automatic real rising_trip(input int code);
-    return VREF * 164.0 / real'(84 + code);
+  function automatic real falling_trip(input logic [4:0] code);
+    return VREF * top_units(code) / real'(91 + code[2:0]);
+  endfunction
+
+  function automatic real rising_trip(input logic [4:0] code);
+    return VREF * (top_units(code) - 7.0) / real'(84 + code[2:0]);
   endfunction
 
   function automatic string volts(input real value);
@@ -191,7 +218,7 @@ module logic_tb;
   endfunction
 
   // Sweep FORCE down and up through both trips and compare them with the code's
-  task automatic sweep_force(input int code, input string label);
+  task automatic sweep_force(input logic [4:0] code, input string label);
     real fall_at;
     real rise_at;
     int  falls_before;
@@ -225,7 +252,7 @@ module logic_tb;
   endtask
 
   // Step the rail down through the falling trip and back up to the release
-  task automatic rail_cycle(input int code, input string label);
+  task automatic rail_cycle(input logic [4:0] code, input string label);
     real    fall_at;
     real    rise_at;
     realtime rise_time;
@@ -267,9 +294,10 @@ module logic_tb;
     entries_before = entries;
     if (msb_first) shift_msb_first(word);
     else shift_lsb_first(word, 16);
-    repeat (3) shift_bit(1'b0);
-    check(entries == entries_before && test_en === 1'b0, name,
-          $sformatf("pattern %h entered test mode", word));
+    repeat (5) shift_bit(1'b0);
+    check(entries == entries_before && test_en === 1'b0 && trim === (trim_fuse ^ MID_CODE), name,
+          $sformatf("pattern %h: %0d entries, TEST_EN %b TRIM %05b", word, entries - entries_before,
+                    test_en, trim));
   endtask
 
   initial begin
@@ -281,9 +309,9 @@ module logic_tb;
 
     // Power up with blank fuses and check the reset
     ramp_rail(0.3);
-    check(nrst === 1'b0 && test_en === 1'b0 && trim === 3'd4,
-          "reset at power-up clears test mode and selects code 4",
-          $sformatf("NRST %b TEST_EN %b TRIM %b", nrst, test_en, trim));
+    check(nrst === 1'b0 && test_en === 1'b0 && trim === MID_CODE,
+          "reset at power-up clears test mode and selects code 4 fine 00",
+          $sformatf("NRST %b TEST_EN %b TRIM %05b", nrst, test_en, trim));
     check(outputs_known(), "reset leaves no unknown or floating output",
           $sformatf("TEST_EN %b TRIM %b TOUT %b NRST %b", test_en, trim, tout, nrst));
     ramp_rail(1.2);
@@ -292,24 +320,29 @@ module logic_tb;
           $sformatf("NRST %b TEST_EN %b TOUT %b", nrst, test_en, tout));
 
     // Trip the rail at blank fuses
-    rail_cycle(4, "blank fuses:");
+    rail_cycle(MID_CODE, "blank fuses:");
 
     // Map every fuse code
-    for (int fuse = 0; fuse < 8; fuse++) begin
-      trim_fuse = fuse[2:0];
+    for (int fuse = 0; fuse < 32; fuse++) begin
+      trim_fuse = fuse[4:0];
       #100;
-      check(trim === (fuse[2:0] ^ 3'b100) && test_en === 1'b0,
-            $sformatf("fuses %03b select code %0d", fuse[2:0], fuse ^ 4),
-            $sformatf("TRIM %03b", trim));
+      check(trim === (fuse[4:0] ^ MID_CODE) && test_en === 1'b0,
+            $sformatf("fuses %05b select %s", fuse[4:0], code_name(fuse[4:0] ^ MID_CODE)),
+            $sformatf("TRIM %05b", trim));
     end
-    trim_fuse = 3'b000;
+
+    // Trip the rail with both fine fuses blown
+    trim_fuse = 5'b11000;
+    #100;
+    rail_cycle(5'b11100, "fuses 11000:");
+    trim_fuse = 5'b00000;
     #100;
 
     // Idle with the test pins tied low
     falls_before = nrst_falls;
     repeat (200) shift_bit(1'b0);
-    check(test_en === 1'b0 && entries == 0, "tied-low TCK and TDI leave test mode off",
-          $sformatf("TEST_EN %b", test_en));
+    check(test_en === 1'b0 && entries == 0 && trim === MID_CODE, "tied-low TCK and TDI leave test mode off",
+          $sformatf("TEST_EN %b TRIM %05b", test_en, trim));
 
     // Try the key with each bit wrong, then MSB first
     for (int i = 0; i < 16; i++) begin
@@ -326,40 +359,32 @@ module logic_tb;
     ramp_rail(1.2);
     for (int i = 0; i < 1000 && nrst !== 1'b1; i++) #100;
 
-    // Enter by the key, with fuses that select code 6
-    trim_fuse = 3'b010;
+    // Enter by the key, with fuses that select code 6 fine 01
+    trim_fuse = FUSE_CODE ^ MID_CODE;
     flush_window();
     shift_lsb_first(KEY, 15);
-    check(test_en === 1'b0, "no entry before the last key bit", $sformatf("TEST_EN %b", test_en));
+    check(test_en === 1'b0 && trim === FUSE_CODE, "no entry before the last key bit",
+          $sformatf("TEST_EN %b TRIM %05b", test_en, trim));
     shift_bit(KEY[15]);
     check(test_en === 1'b1, "key enters test mode", $sformatf("TEST_EN %b", test_en));
-    check(trim === 3'd4, "entry selects code 4 before the code bits", $sformatf("TRIM %03b", trim));
+    check(trim === MID_CODE, "entry selects code 4 fine 00 before the code bits", $sformatf("TRIM %05b", trim));
     check(tout === 1'b1, "TOUT enabled in test mode", $sformatf("TOUT %b", tout));
 
-    // Follow FORCE at code 4
-    sweep_force(4, "code 4:");
+    // Follow FORCE at code 4 fine 00
+    sweep_force(MID_CODE, "code 4 fine 00:");
 
-    // Load code 6 LSB first
-    shift_bit(1'b0);
-    check(trim === 3'd4, "code 4 after the first code bit", $sformatf("TRIM %03b", trim));
-    shift_bit(1'b1);
-    check(trim === 3'd4, "code 4 after the second code bit", $sformatf("TRIM %03b", trim));
-    shift_bit(1'b1);
-    check(trim === 3'd6, "three code bits load code 6", $sformatf("TRIM %03b", trim));
+    // Load code 6 fine 10, whose bits read MSB first would give code 5 fine 01
+    load_code(5'b10110, MID_CODE);
     repeat (5) shift_bit(1'b0);
-    check(trim === 3'd6, "later bits leave the code", $sformatf("TRIM %03b", trim));
-    sweep_force(6, "code 6:");
+    check(trim === 5'b10110, "later bits leave the code", $sformatf("TRIM %05b", trim));
+    sweep_force(5'b10110, "code 6 fine 10:");
 
-    // Restart the load with the key and change to code 3
+    // Restart the load with the key and change to code 3 fine 01
     shift_lsb_first(KEY, 16);
-    check(test_en === 1'b1 && trim === 3'd6, "key in test mode keeps the present code",
-          $sformatf("TEST_EN %b TRIM %03b", test_en, trim));
-    shift_bit(1'b1);
-    shift_bit(1'b1);
-    check(trim === 3'd6, "present code kept until the third bit", $sformatf("TRIM %03b", trim));
-    shift_bit(1'b0);
-    check(trim === 3'd3, "three code bits load code 3", $sformatf("TRIM %03b", trim));
-    sweep_force(3, "code 3:");
+    check(test_en === 1'b1 && trim === 5'b10110, "key in test mode keeps the present code",
+          $sformatf("TEST_EN %b TRIM %05b", test_en, trim));
+    load_code(5'b01011, 5'b10110);
+    sweep_force(5'b01011, "code 3 fine 01:");
 
     // Leave by the complement
     shift_lsb_first(~KEY, 15);
@@ -367,16 +392,15 @@ module logic_tb;
           $sformatf("TEST_EN %b", test_en));
     shift_bit(~KEY[15]);
     check(test_en === 1'b0, "complement leaves test mode", $sformatf("TEST_EN %b", test_en));
-    check(trim === 3'd6, "fuse code back after the complement", $sformatf("TRIM %03b", trim));
+    check(trim === FUSE_CODE, "fuse code back after the complement", $sformatf("TRIM %05b", trim));
     check(tout === 1'b0, "TOUT low after the complement", $sformatf("TOUT %b", tout));
 
-    // Enter again and load code 1, whose bits read MSB first would give code 4
+    // Enter again and load code 1 fine 01, whose bits read MSB first would give code 2 fine 10
     flush_window();
     shift_lsb_first(KEY, 16);
-    check(test_en === 1'b1 && trim === 3'd4, "entry after the complement starts at code 4",
-          $sformatf("TEST_EN %b TRIM %03b", test_en, trim));
-    shift_code(3'd1);
-    check(trim === 3'd1, "three code bits load code 1", $sformatf("TRIM %03b", trim));
+    check(test_en === 1'b1 && trim === MID_CODE, "entry after the complement starts at code 4 fine 00",
+          $sformatf("TEST_EN %b TRIM %05b", test_en, trim));
+    load_code(5'b01001, MID_CODE);
 
     // Leave by NRST on a power-down in test mode
     ramp_force(1.0);
@@ -390,9 +414,9 @@ module logic_tb;
     end
     check(nrst_falls == falls_before + 1 && test_en === 1'b0, "NRST low leaves test mode",
           $sformatf("NRST %b TEST_EN %b at %s", nrst, test_en, volts(vdd)));
-    check(trim === 3'd6 && outputs_known(),
+    check(trim === FUSE_CODE && outputs_known(),
           "reset in test mode restores the fuse code",
-          $sformatf("TRIM %03b TOUT %b", trim, tout));
+          $sformatf("TRIM %05b TOUT %b", trim, tout));
     ramp_rail(0.0);
     ramp_rail(1.2);
     for (int i = 0; i < 1000 && nrst !== 1'b1; i++) #100;
@@ -402,10 +426,11 @@ module logic_tb;
     // Enter once more after the reset
     flush_window();
     shift_lsb_first(KEY, 16);
-    check(test_en === 1'b1 && trim === 3'd4, "entry after NRST starts at code 4",
-          $sformatf("TEST_EN %b TRIM %03b", test_en, trim));
+    check(test_en === 1'b1 && trim === MID_CODE, "entry after NRST starts at code 4 fine 00",
+          $sformatf("TEST_EN %b TRIM %05b", test_en, trim));
     shift_lsb_first(~KEY, 16);
-    check(test_en === 1'b0, "complement leaves test mode again", $sformatf("TEST_EN %b", test_en));
+    check(test_en === 1'b0 && trim === FUSE_CODE, "complement leaves test mode again",
+          $sformatf("TEST_EN %b TRIM %05b", test_en, trim));
 
     check(unknown_outputs == 0, "no unknown output after the first reset",
           $sformatf("%0d unknown outputs", unknown_outputs));

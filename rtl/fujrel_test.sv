@@ -7,19 +7,20 @@ module fujrel_test #(
     input  logic       tck,
     input  logic       tdi,
     input  logic       rst_n,
-    input  logic [2:0] trim_fuse,
+    input  logic [4:0] trim_fuse,
     output logic       test_en,
-    output logic [2:0] trim
+    output logic [4:0] trim
 );
 
-  localparam logic [2:0] MID_CODE = 3'd4;
+  // Coarse code 4 with the fine bits clear
+  localparam logic [4:0] MID_CODE = 5'b00100;
 
   logic [15:0] window;
   logic [15:0] window_next;
-  logic [1:0]  count;
+  logic [2:0]  count;
   logic        loading;
-  logic [2:0]  code_bits;
-  logic [2:0]  test_code;
+  logic [4:0]  code_bits;
+  logic [4:0]  test_code;
 
   // Shift in LSB first, so the first bit ends in bit 0
   assign window_next = {tdi, window[15:1]};
@@ -45,18 +46,18 @@ module fujrel_test #(
         loading   <= 1'b0;
         test_code <= MID_CODE;
       end else if (loading) begin
-        // Collect three code bits LSB first, and apply them together
-        code_bits <= {tdi, code_bits[2:1]};
-        count     <= count + 2'd1;
-        if (count == 2'd2) begin
+        // Collect five code bits LSB first, and apply them together
+        code_bits <= {tdi, code_bits[4:1]};
+        count     <= count + 3'd1;
+        if (count == 3'd4) begin
           loading   <= 1'b0;
-          test_code <= {tdi, code_bits[2:1]};
+          test_code <= {tdi, code_bits[4:1]};
         end
       end
     end
   end
 
-  // Blank fuses select the mid code
+  // Blank fuses select coarse code 4 with no fine step
   assign trim = test_en ? test_code : trim_fuse ^ MID_CODE;
 
 endmodule

@@ -20,10 +20,10 @@ When BAD falls, a mirrored bias current charges a cap_cmim capacitor, and NRST i
 | NRST | digital out | active-low reset, push-pull, rated for 1 pF |
 | FORCE | analog in | divider input in test mode, sensed at the pin by the tester; leave it at VDD or open in the application |
 | TCK, TDI | digital in | test-mode clock and data, tied low in the application |
-| TRIM_FUSE[2:0] | digital in | trim fuses, blank (000) selects code 4 |
+| TRIM_FUSE[4:0] | digital in | trim fuses, blank (00000) selects coarse code 4 with both fine bits clear |
 | TOUT | digital out | comparator decision in test mode (1 = rail good), low otherwise, rated for 1 pF |
 
-The test-mode logic (rtl/fujrel_test.sv) drives the analog monitor's TEST_EN and TRIM[2:0] through standard-cell buffers and takes NRST as its asynchronous reset.
+The test-mode logic (rtl/fujrel_test.sv) drives the analog monitor's TEST_EN and TRIM[4:0] through standard-cell buffers and takes NRST as its asynchronous reset.
 
 ## Operating conditions
 
@@ -115,16 +115,16 @@ The supply run of `make datasheet-runs` at tt on the circuits of commit d06c8c2,
 
 Outside test mode the trim code is TRIM_FUSE xor 100, so blank fuses select code 4 and a part that needs no trim needs no fuse. To trim a part, you measure its falling trip point at code 4 in test mode, choose the code whose trip point lies nearest 1.080 V, and blow TRIM_FUSE = code xor 100. doc/tester_procedure.md gives the sequence and its timing.
 
-Test mode is entered by shifting the 16-bit key 0xA5C3 into TDI, least significant bit first, on rising edges of TCK. The three bits that follow the key, again least significant first, set the trim code used in test mode, which stays at code 4 until all three have arrived. Shifting the key again in test mode loads a new code in the same way. Test mode ends when you shift the key's complement (0x5A3C), or when NRST goes low.
+Test mode is entered by shifting the 16-bit key 0xA5C3 into TDI, least significant bit first, on rising edges of TCK. The five bits that follow the key, again least significant first, set the trim code used in test mode. They are the three coarse bits (TRIM0 first), then TRIM3 and TRIM4. The code stays at coarse code 4 with both fine bits clear until all five have arrived, and the five bits are applied together on the rising TCK edge of the fifth, so the divider never sees an intermediate code. Shifting the key again in test mode keeps the present code until five new bits have arrived. Test mode ends when you shift the key's complement (0x5A3C), or when NRST goes low.
 
 | Signal | Outside test mode | In test mode |
 |---|---|---|
 | divider input | VDD | FORCE |
-| trim code | TRIM_FUSE xor 100 | code 4, then the three bits after the key |
+| trim code | TRIM_FUSE xor 00100 | coarse code 4 with fine 00, then the five bits after the key |
 | TOUT | low | comparator decision, 1 = rail good |
 | NRST | asserted by a brown-out | stays released, since BAD does not reset the delay |
 
-The logic's self-checking Icarus bench (benches/logic_tb.sv) covers entry by the key, no entry by a key with one bit wrong or shifted MSB first, the code load, the fuse mapping, both exits, TOUT in test mode and a reset test that fails on any unknown output.
+The logic's self-checking Icarus bench (benches/logic_tb.sv) covers entry by the key, no entry by a key with one bit wrong or shifted MSB first, the code load with its five bits applied together, the mapping of all 32 fuse values, both exits, TOUT in test mode and a reset test that fails on any unknown output.
 
 Note that a brown-out of VDD is not watched in test mode. If you leave test mode with FORCE below the rising trip point, the monitor sees a bad rail and asserts NRST, so always bring FORCE back to 1.2 V and wait for TOUT = 1 before you shift the complement.
 
