@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .trim import FINES, MID, ROOT, SLOW, TARGET, CODES, NetlistError, _circuit, best, fine_scale, nominal, read_string
 
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KEY = 0xA5C3
 PERIOD = 100e-9
 EDGE = 2e-9
@@ -121,7 +122,7 @@ def _sweep_trip(name, start):
             f"let {name} = {name}_force - {FORCE_OFFSET}"]
 
 
-def deck(header, netlist, vdd, string):
+def deck(header, netlist, vdd, string, cells):
     tck, tdi, levels = clock_and_data()
     force, windows = force_points()
     rail, rail_index = rail_points(vdd)
@@ -130,6 +131,7 @@ def deck(header, netlist, vdd, string):
         "Fujrel tester procedure",
         f".include {header}",
         f".include {netlist}",
+        f".include {cells}",
         _circuit("fujrel_core.spice"),
         _circuit("fujrel_top.spice"),
         f".include {ROOT / 'benches' / 'monitor_logic.spice'}",
@@ -155,7 +157,7 @@ def deck(header, netlist, vdd, string):
         f"compose force_points values {_pwl(force)}",
         f"compose rail_points values {_pwl(rail)}",
         *_sweep_trip("first", WIDE[0]),
-        'echo "first_trip = $&first"',
+        f"let offset = 1e6 * (first - {TARGET})", 'echo "first_offset_uv = $&offset"',
     ]
 
     # choose the coarse code just above the target by the ratios
@@ -172,7 +174,7 @@ def deck(header, netlist, vdd, string):
               "alter @vforce[pwl] = force_points",
               "delete all", f"stop when time > {THIRD_KEY - 8e-6:.7e}", "resume",
               *_sweep_trip("second", SECOND_SWEEP - 10e-6),
-              'echo "second_trip = $&second"']
+              f"let offset = 1e6 * (second - {TARGET})", 'echo "second_offset_uv = $&offset"']
 
     # choose the fine setting nearest the target by the ratios
     lines += ["let fine = 0", f"let miss = abs(second - {TARGET})"]
@@ -188,7 +190,7 @@ def deck(header, netlist, vdd, string):
               "alter @vforce[pwl] = force_points",
               "delete all", f"stop when time > {EXIT_KEY - 8e-6:.7e}", "resume",
               *_sweep_trip("third", THIRD_SWEEP - 10e-6),
-              'echo "third_trip = $&third"']
+              f"let offset = 1e6 * (third - {TARGET})", 'echo "third_offset_uv = $&offset"']
 
     # keep the measured code nearest the target, and blow its fuses before the exit
     lines += [f"set best_code = {MID}", "set best_fine = 0", "let chosen = first",
@@ -242,7 +244,7 @@ def deck(header, netlist, vdd, string):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-FIGURES = ("first_trip", "second_coarse", "second_trip", "third_fine", "third_trip", "rail_trip", "powerup_nrst_pct",
+FIGURES = ("first_offset_uv", "second_coarse", "second_offset_uv", "third_fine", "third_offset_uv", "rail_trip", "powerup_nrst_pct",
            "steps_failed", "exit_edges", "error_mv", "final_error_mv")
 
 
@@ -252,6 +254,8 @@ def read_log(log, string):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise ValueError(f"the log holds no {', '.join(missing)}")
+    for name in ("first", "second", "third"):
+        found[f"{name}_trip"] = TARGET + 1e-6 * found[f"{name}_offset_uv"]
     first = found["first_trip"]
     over = [code for code in CODES if first * nominal(code, string) / nominal(MID, string) >= TARGET]
     coarse = max(over, default=0)
@@ -281,13 +285,17 @@ def main():
     except NetlistError as error:
         print(f"tester: {error}", file=sys.stderr)
         return 2
+    cells = Path(os.environ.get("PDK_ROOT", "")) / STANDARD_CELLS
+    if not cells.is_file():
+        print(f"tester: {cells}: no such netlist of the kit's standard cells", file=sys.stderr)
+        return 2
     path = Path(folder) / "tester.sp"
-    path.write_text(deck(header, netlist, vdd, string))
+    path.write_text(deck(header, netlist, vdd, string, cells))
     print(f"tester: running the procedure with the logic co-simulated, in {path}", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / "tester.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?m)^Error|failed", log):
+    if result.returncode != 0 or re.search(r"(?m)^Error| failed!?$", log):
         print("tester: ngspice failed, see tester.log", file=sys.stderr)
         return 1
     try:
@@ -297,7 +305,7 @@ def main():
         return 1
     print(f"tester: force sweeps read {found['first_trip']:.5f} V at coarse {MID} fine 00, "
           f"{found['second_trip']:.5f} V at coarse {found['second_coarse']:g} and {found['third_trip']:.5f} V "
-          f"with fine {found['third_fine']:02.0f}, less the force offset")
+          f"with fine {int(found['third_fine']):02b}, less the force offset")
     print(f"tester: kept coarse {chosen[0]} fine {chosen[1]:02b}, rail sweep {found['rail_trip']:.5f} V")
     print(f"code = {4 * chosen[0] + chosen[1]}")
     for name in ("error_mv", "final_error_mv", "exit_edges", "steps_failed", "powerup_nrst_pct"):

@@ -2,21 +2,16 @@
 
 import re
 import subprocess
-from pathlib import Path
 
-import pytest
+from fujrel import tester
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "tester.sp"
 FIRST = "let samples = length(time)"
 LAST = "let exit_edges"
 
 
 def counting_lines():
     """The bench's own lines that count the edges, from its first to its last."""
-    lines = BENCH.read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(FIRST))
-    end = next(index for index, line in enumerate(lines) if line.startswith(LAST))
-    return lines[start:end + 1]
+    return tester.edge_lines()
 
 
 def count(tmp_path, nrst_source):
@@ -52,7 +47,7 @@ def pulses(*edges):
 def test_lines_are_found():
     lines = counting_lines()
     assert lines[0].startswith(FIRST) and lines[-1].startswith(LAST)
-    assert any("900u" in line and "1030u" in line for line in lines)
+    assert any("850u" in line and "1010u" in line for line in lines)
 
 
 def test_steady_high_counts_nothing(tmp_path):
@@ -64,7 +59,7 @@ def test_one_pulse_counts_two_edges(tmp_path):
 
 
 def test_two_pulses_count_four_edges(tmp_path):
-    assert count(tmp_path, pulses((920, 930, 0), (990, 1000, 0))) == 4
+    assert count(tmp_path, pulses((870, 880, 0), (990, 1000, 0))) == 4
 
 
 def test_fall_without_return_counts_one(tmp_path):
@@ -72,7 +67,7 @@ def test_fall_without_return_counts_one(tmp_path):
 
 
 def test_pulses_outside_the_window_are_left_out(tmp_path):
-    assert count(tmp_path, pulses((850, 870, 0), (1050, 1070, 0))) == 0
+    assert count(tmp_path, pulses((800, 840, 0), (1050, 1070, 0))) == 0
 
 
 def test_dip_above_half_the_rail_is_no_edge(tmp_path):
