@@ -9,29 +9,33 @@ from core import METAL1, METAL2, METAL3, POLY, NWELL, TRACK_PITCH, TRACK_WIDTH, 
 # array pitches in um
 COLUMN_PITCH = 1.4
 STRIP_CLEARANCE = 1.1
-COLUMNS = 57
+COLUMNS = 58
 ARRAY_WIDTH = (COLUMNS + 2) * COLUMN_PITCH + 1.0
 LANE_GAP = 1.5
 RISER_GAP = 0.7
 
-# string order in the array's middle row: units 1 to 28 from this column rightward
-FIRST_COLUMN = 29
+# string order in the array's middle row: units 1 to 27 from this column rightward
+FIRST_COLUMN = 31
 
-PORTS = ["VDD", "VSS", "FORCE", "TEST_EN", "TRIM2", "TRIM1", "TRIM0", "BAD", "TAP"]
-SPINE_ORDER = ["TAP", "TEST_EN", "FORCE", "BAD", "TRIM0", "TRIM1", "TRIM2", "VSS", "VDD"]
+# first tap gate's distance from the array's left edge, so that each tap unit stays under its gate
+ARRAY_LEAD = 7.1
+
+PORTS = ["VDD", "VSS", "FORCE", "TEST_EN", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "BAD", "TAP"]
+SPINE_ORDER = ["TAP", "TEST_EN", "FORCE", "BAD", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VSS", "VDD"]
 
 
-class TwoFinger(core.Unit):
-    """A two-finger transistor, source on both outer strips and drain in the middle."""
+class Fingered(core.Unit):
+    """A transistor of an even number of fingers, source on both outer strips and source and drain alternating."""
 
-    def __init__(self, kind, width, length, drain, gate, source):
+    def __init__(self, kind, width, length, fingers, drain, gate, source):
         self.kind, self.drain, self.gate, self.source = kind, drain, gate, source
-        self.cell = kit_cell(kind, w=f"{width}u", l=f"{length}u", ng="2")
+        self.cell = kit_cell(kind, w=f"{width}u", l=f"{length}u", ng=str(fingers))
         self.width = max(box[1][0] for box in core.boxes(self.cell, core.ACTIV))
         self.height = max(box[1][1] for box in core.boxes(self.cell, core.ACTIV))
         strips = sorted({(box[0][0], box[1][0]): box for box in core.boxes(self.cell, METAL1)}.values(),
                         key=lambda box: box[0][0])
-        self.terminals = [((box[0][0] + box[1][0]) / 2, net) for box, net in zip(strips, (source, drain, source))]
+        assert len(strips) == fingers + 1
+        self.terminals = [((box[0][0] + box[1][0]) / 2, drain if n % 2 else source) for n, box in enumerate(strips)]
         fingers = core.boxes(self.cell, POLY)
         self.fingers = sorted({(box[0][0], box[1][0]) for box in fingers})
         self.gate_top = max(box[1][1] for box in fingers)
@@ -40,7 +44,7 @@ class TwoFinger(core.Unit):
 
 
 def terminals(unit):
-    if isinstance(unit, TwoFinger):
+    if isinstance(unit, Fingered):
         return unit.terminals
     return [(unit.source_x, unit.source), (unit.drain_x, unit.drain)]
 
@@ -128,7 +132,7 @@ class DividerLayout(core.Layout):
         for place, unit in placed:
             self.place(unit.cell, place, base)
             x, pad_y = place + unit.gate_x, base + unit.gate_top + 0.5
-            if isinstance(unit, TwoFinger):
+            if isinstance(unit, Fingered):
                 for left, right_x in unit.fingers:
                     self.shape(POLY, place + left, base + unit.gate_top - 0.05, place + right_x, pad_y)
                 self.shape(POLY, place + unit.fingers[0][0], pad_y - 0.15, place + unit.fingers[-1][1],
@@ -275,16 +279,18 @@ def column_x(column):
 
 
 def string_order():
-    """(row, column) of units 1 to 171 in series order.
+    """(row, column) of the string's units in series order, units in parallel given together.
 
-    Units 1 to 28 run right along the middle row from FIRST_COLUMN, 29 to 85 back along the bottom row,
-    86 to 114 along the middle row's left part (the trim taps), and 115 to 171 along the top row from the
-    right, so that the hysteresis units and the taps sit inside the array."""
-    order = [(1, c) for c in range(FIRST_COLUMN, COLUMNS)]
-    order += [(2, c) for c in range(COLUMNS - 1, -1, -1)]
-    order += [(1, c) for c in range(FIRST_COLUMN)]
-    order += [(0, c) for c in range(COLUMNS - 1, -1, -1)]
-    assert len(order) == 171
+    Units 1 to 27 run right along the middle row from FIRST_COLUMN, 28 to 85 back along the bottom row,
+    86 to 116 along the middle row's left part (the trim taps), and 117 to 169 along the top row from the
+    right, so that the hysteresis units and the taps sit inside the array. The top row ends in the fine trim:
+    the fixed half unit and the TRIM3 half unit, each a pair of neighbours in parallel, then the TRIM4 unit."""
+    order = [[(1, c)] for c in range(FIRST_COLUMN, COLUMNS)]
+    order += [[(2, c)] for c in range(COLUMNS - 1, -1, -1)]
+    order += [[(1, c)] for c in range(FIRST_COLUMN)]
+    order += [[(0, c)] for c in range(COLUMNS - 1, 4, -1)]
+    order += [[(0, 4), (0, 3)], [(0, 2), (0, 1)], [(0, 0)]]
+    assert len(order) == 172 and sum(len(stage) for stage in order) == 3 * COLUMNS
     return order
 
 
@@ -292,38 +298,47 @@ def draw_string(array):
     """Strap the units in series and return the x of every junction that leaves the array."""
     layout = array.layout
     order = string_order()
-    # entry side of each unit: alternate along a run, and start the bottom row at its top
+    # entry side of each stage: alternate along a run, and start the bottom row at its top
     entry = {}
     side = "bottom"
-    for n, place in enumerate(order):
-        if n and order[n - 1][0] != place[0]:
-            side = "top" if place[0] > order[n - 1][0] else "bottom"
+    for n, stage in enumerate(order):
+        if n and order[n - 1][0][0] != stage[0][0]:
+            side = "top" if stage[0][0] > order[n - 1][0][0] else "bottom"
         entry[n + 1] = side
         side = "top" if side == "bottom" else "bottom"
 
-    def exit_side(unit):
-        return "top" if entry[unit] == "bottom" else "bottom"
+    def exit_side(stage):
+        return "top" if entry[stage] == "bottom" else "bottom"
 
     # unit 1 on the strip below it
-    row, column = order[0]
+    row, column = order[0][0]
     array.to_strip(row, column, entry[1])
 
-    # neighbours in a row strapped at their shared end, rows joined in Metal2
-    for unit in range(1, 171):
-        (row, column), (next_row, next_column) = order[unit - 1], order[unit]
-        side = exit_side(unit)
-        if row == next_row and abs(column - next_column) == 1:
-            assert entry[unit + 1] == side
-            array.strap(row, min(column, next_column), side)
+    # neighbours in a row strapped at their shared end, a pair and its neighbours along one strap,
+    # rows joined in Metal2
+    for stage in range(1, len(order)):
+        here, there = order[stage - 1], order[stage]
+        side = exit_side(stage)
+        row, next_row = here[0][0], there[0][0]
+        columns = sorted(column for _, column in here + there)
+        if row == next_row and columns[-1] - columns[0] == len(columns) - 1:
+            assert entry[stage + 1] == side
+            for column in columns[:-1]:
+                array.strap(row, column, side)
         else:
-            jump(array, (row, column, side), (next_row, next_column, entry[unit + 1]))
+            jump(array, (row, here[-1][1], side), (next_row, there[0][1], entry[stage + 1]))
 
+    # coarse taps and the hysteresis tap at the junction after their unit
     taps = {}
-    for unit, net in [(n, f"S{n}") for n in range(91, 99)] + [(7, "S7")]:
-        (row, column), (_, next_column) = order[unit - 1], order[unit]
-        taps[net] = array.tap(net, row, min(column, next_column), exit_side(unit))
-    row, column = order[-1]
-    x, y = array.end(row, column, exit_side(171))
+    for stage, net in [(n, f"S{n}") for n in range(91, 99)] + [(7, "S7")]:
+        (row, column), (_, next_column) = order[stage - 1][0], order[stage][0]
+        taps[net] = array.tap(net, row, min(column, next_column), exit_side(stage))
+
+    # S170 between the two pairs and S171 inside the TRIM3 pair, clear of TOP's riser
+    taps["S170"] = array.tap("S170", 0, 2, exit_side(170))
+    taps["S171"] = array.tap("S171", 0, 1, exit_side(171))
+    row, column = order[-1][0]
+    x, y = array.end(row, column, exit_side(len(order)))
     layout.via("Metal1", "Metal2", x, y, narrow=True)
     layout.track("TOP", y, x, x)
     taps["TOP"] = x
@@ -368,10 +383,16 @@ def code_units(code):
 
 
 def draw_divider():
-    # supply switches side by side in one orientation, then the test-enable inverter
-    switches = [TwoFinger("pmos", 10, 0.13, "TOP", "TEST_EN", "VDD"),
-                TwoFinger("pmos", 10, 0.13, "TOP", "TEST_ENB", "FORCE"),
+    # fine-trim inverters, the supply switches, the fine switches next to the fine units, the test-enable inverter
+    # XMF3 is drawn with S171 on its outer strips, like XMF4, so that the two share one S171 track.
+    switches = [pmos(1, 0.13, "T4B", "TRIM4", "VDD"), pmos(1, 0.13, "T3B", "TRIM3", "VDD"),
+                Fingered("pmos", 10, 0.13, 2, "TOP", "TEST_EN", "VDD"),
+                Fingered("pmos", 10, 0.13, 2, "TOP", "TEST_ENB", "FORCE"),
+                Fingered("pmos", 30, 0.13, 6, "TOP", "T4B", "S171"),
+                Fingered("pmos", 30, 0.13, 6, "S170", "T3B", "S171"),
                 pmos(1, 0.13, "TEST_ENB", "TEST_EN", "VDD")]
+    inverters_n = [nmos(0.5, 0.13, "T4B", "TRIM4", "VSS"), nmos(0.5, 0.13, "T3B", "TRIM3", "VSS"),
+                   nmos(0.5, 0.13, "TEST_ENB", "TEST_EN", "VSS")]
     gates_p = [pmos(2, 0.13, "TAP", f"SELB{code}", f"S{91 + code}") for code in range(8)]
     gates_n = [nmos(1, 0.13, "TAP", f"SEL{code}", f"S{91 + code}") for code in range(8)]
     trims_p = [pmos(1, 0.13, f"T{bit}B", f"TRIM{bit}", "VDD") for bit in (0, 1, 2)]
@@ -382,26 +403,30 @@ def draw_divider():
     # tap gates over the tap units, the decoder further out, and the bypass over S7
     row_p = switches + gates_p + trims_p + [unit for units_p, _ in decoders for unit in units_p]
     lead = sum(unit.width + UNIT_GAP for unit in switches)
-    inverter_n = nmos(0.5, 0.13, "TEST_ENB", "TEST_EN", "VSS")
-    row_n = [inverter_n, lead - inverter_n.width - UNIT_GAP] + gates_n + trims_n \
+    row_n = inverters_n + [lead - sum(unit.width + UNIT_GAP for unit in inverters_n)] + gates_n + trims_n \
         + [unit for _, units_n in decoders[:3] for unit in units_n] + [bypass] \
         + [unit for _, units_n in decoders[3:] for unit in units_n]
     rows = [row_p, row_n]
+    array_x = core.snap(lead - ARRAY_LEAD)
 
     spines = {net: -3.0 - n * core.SPINE_PITCH for n, net in enumerate(SPINE_ORDER)}
     connectors = {net: [x] for net, x in spines.items()}
     extent = max(sum(unit if isinstance(unit, float) else unit.width + UNIT_GAP for unit in row) for row in rows)
-    layout = DividerLayout("fujrel_divider", max(ARRAY_WIDTH + 1.0, math.ceil(extent)),
+    layout = DividerLayout("fujrel_divider", max(array_x + ARRAY_WIDTH + 1.0, math.ceil(extent)),
                            [[unit for unit in row if not isinstance(unit, float)] for row in rows], connectors)
-    for net in ["TOP", "S7"] + [f"S{n}" for n in range(91, 99)]:
+    for net in ["TOP", "S170", "S171", "S7"] + [f"S{n}" for n in range(91, 99)]:
         layout.uses[net] = layout.uses.get(net, 0) + 1
 
     # risers: array nets at their junctions, the others among their devices
     # TAP rises among the tap gates, so that only its lower track runs out to its spine.
     step = 0.81 + UNIT_GAP
-    risers = {f"S{91 + code}": column_x(5 + code) + COLUMN_PITCH / 2 for code in range(8)}
-    risers["S7"] = column_x(FIRST_COLUMN + 6) + COLUMN_PITCH / 2
-    risers["TOP"] = column_x(0)
+    risers = {f"S{91 + code}": array_x + column_x(5 + code) + COLUMN_PITCH / 2 for code in range(8)}
+    risers["S7"] = array_x + column_x(FIRST_COLUMN + 6) + COLUMN_PITCH / 2
+    risers["TOP"] = array_x + column_x(0)
+    risers["S171"] = array_x + column_x(1) + COLUMN_PITCH / 2
+    risers["S170"] = array_x + column_x(2) + COLUMN_PITCH / 2
+    risers["T4B"] = 0.9
+    risers["T3B"] = step + 0.9
     risers["TEST_ENB"] = lead - 0.5
     trim_start = lead + 8 * step
     decoder_start = trim_start + 3 * step
@@ -421,17 +446,18 @@ def draw_divider():
         connectors.setdefault(net, []).append(x)
 
     # rows, each joining the connectors that it reaches
+    # TRIM4 and TRIM3 enter both rows from their spines, a few um from their inverters.
     layout.tie("ptap1", "VSS", layout.y)
     layout.y -= 2.0
     joins_p = dict(connectors, TAP=[risers["TAP"]])
     layout.row(row_p, joins=joins_p, passing=["BAD"])
     layout.close_well()
     joins_n = {net: [x for x in xs if x > 0] for net, xs in connectors.items()}
-    joins_n.update({net: connectors[net] for net in ("TAP", "TEST_EN")})
+    joins_n.update({net: connectors[net] for net in ("TAP", "TEST_EN", "TRIM4", "TRIM3")})
     layout.row(row_n, joins=joins_n)
 
     # resistor array under the tap gates
-    array = Array(layout)
+    array = Array(layout, array_x)
     array.draw(layout.tracks[-1][1])
     taps = draw_string(array)
     for net, x in taps.items():

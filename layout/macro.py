@@ -210,8 +210,8 @@ def draw_top(cells):
 
     # shared channel: digital and bias nets by the left column, the rails between, then the pair's analog nets
     middle = Channel(macro, right_edge + CELL_GAP,
-                     ["TRIM2", "TRIM1", "TRIM0", "TEST_EN", "BAD", "TOUT", "NRST", "BIAS_OK", "PBIAS", "OUT2",
-                      "FORCE", "VSS", "VDD", "TAP", "VREF", "NBIAS", "OUT1", "GATE3"])
+                     ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST_EN", "BAD", "TOUT", "NRST", "BIAS_OK",
+                      "PBIAS", "OUT2", "FORCE", "VSS", "VDD", "TAP", "VREF", "NBIAS", "OUT1", "GATE3"])
     pair, stack = stack_up(macro, [cells["fujrel_pair"], cells["fujrel_stack"]], middle.right + CELL_GAP, base)
     middle.serve(column[0])
     for placed in (placed_delay, placed_schmitt, pair):
@@ -226,7 +226,8 @@ def draw_top(cells):
     # trunks, tracks and pins: analog pins on the south edge, digital ones and the rails on the north edge
     top = max(placed.box[3] for placed in macro.children) + EDGE
     middle.finish(tracks, south=["FORCE", "VREF"],
-                  north=["TRIM2", "TRIM1", "TRIM0", "TEST_EN", "TOUT", "NRST", "VDD", "VSS"], top=top)
+                  north=["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST_EN", "TOUT", "NRST", "VDD", "VSS"],
+                  top=top)
     bias_channel.finish(tracks)
     for net, track in tracks.items():
         width = RAIL_WIDTH if net in ("VDD", "VSS") else TRUNK_WIDTH
