@@ -13,12 +13,14 @@ from .trim import ROOT, TARGET, _bits, _circuit
 from .trip import Record as TripRecord, measure as trip_measure
 
 CODES = range(8)
+FINES = range(4)
 MID = 4
 STATES = ("good", "bad")
 SLOW = 0.25e3
 RAIL_TOP = 1.32
 US = 1e-6
 MODEL = "fujrel_monitor"
+MODEL_NETS = "vdd 0 vref force test_en trim4 trim3 trim2 trim1 trim0 nrst tout"
 PARAMETERS = "model.spice"
 FIRST_PARAMETERS = "model_first.spice"
 LAG_LIMIT = 10e-3
@@ -77,31 +79,52 @@ def core_schedule(ratio_good):
 
 # Divider
 
+def ratio_name(state, code, fine=0):
+    """The model's parameter for one ratio. Fine setting 0 keeps the names of the 3-bit trim."""
+    return f"{state}{code}" if fine == 0 else f"{state}{code}_{fine}"
+
+
 def divider_ratios(log):
-    """Ratio of TAP to the rail for every code and state, and the string current at mid code, from the divider log."""
+    """Ratio of TAP to the rail for every coarse code, fine setting and state, keyed (state, code, fine), and the
+    string current at mid code, from the divider log."""
     ratios, current = {}, None
     for line in log.splitlines():
-        match = re.match(r"^divider (good|bad) (\d) ratio (\S+) current (\S+)$", line.strip())
-        if not match:
+        line = line.strip()
+        if not line.startswith("divider "):
             continue
-        state, code = match.group(1), int(match.group(2))
+        match = re.fullmatch(r"divider (good|bad) (\d) fine (\d) ratio (\S+) current (\S+)", line)
         try:
-            ratio, amps = float(match.group(3)), float(match.group(4))
-        except ValueError:
-            raise ModelError(f"divider: unreadable line {line.strip()!r}") from None
+            state, code, fine = match.group(1), int(match.group(2)), int(match.group(3))
+            ratio, amps = float(match.group(4)), float(match.group(5))
+        except (AttributeError, ValueError):
+            raise ModelError(f"divider: unreadable line {line!r}") from None
+        if code not in CODES or fine not in FINES:
+            raise ModelError(f"divider: no code {code} with fine setting {fine}")
+        if (state, code, fine) in ratios:
+            raise ModelError(f"divider: two ratios for {state} {code} fine {fine}")
         if not 0 < ratio < 1:
-            raise ModelError(f"divider: ratio {ratio} of code {code} ({state}) is not between 0 and 1")
-        ratios[(state, code)] = ratio
-        if state == "good" and code == MID:
+            raise ModelError(f"divider: ratio {ratio} of code {code} fine {fine} ({state}) is not between 0 and 1")
+        ratios[(state, code, fine)] = ratio
+        if state == "good" and code == MID and fine == 0:
             current = amps
-    missing = [f"{state} {code}" for state in STATES for code in CODES if (state, code) not in ratios]
+    missing = [f"{state} {code} fine {fine}" for state in STATES for code in CODES for fine in FINES
+               if (state, code, fine) not in ratios]
     if missing:
         raise ModelError(f"divider: no ratio for {', '.join(missing)}")
     if current is None or current <= 0:
         raise ModelError("divider: no string current at mid code")
     for code in CODES:
-        if ratios[("bad", code)] >= ratios[("good", code)]:
-            raise ModelError(f"divider: code {code} does not step down when BAD bypasses the segment")
+        for fine in FINES:
+            if ratios[("bad", code, fine)] >= ratios[("good", code, fine)]:
+                raise ModelError(f"divider: code {code} fine {fine} does not step down when BAD bypasses the segment")
+
+    # Check that TAP rises with the fine setting, which shortens the string by a further half unit at each step
+    for state in STATES:
+        for code in CODES:
+            for fine in FINES[1:]:
+                if ratios[(state, code, fine)] <= ratios[(state, code, fine - 1)]:
+                    raise ModelError(f"divider: fine setting {fine} of code {code} ({state}) does not raise the ratio "
+                                     f"above fine setting {fine - 1}")
     return ratios, current
 
 
@@ -257,7 +280,8 @@ def delay(record, capacitance=CAPACITANCE):
 
 def parameters(ratios, string_current, rail, core, timing):
     """The model's parameters from the block figures."""
-    values = {f"{state}{code}": ratios[(state, code)] for state in STATES for code in CODES}
+    values = {ratio_name(state, code, fine): ratios[(state, code, fine)]
+              for fine in FINES for state in STATES for code in CODES}
     values["string_resistance"] = rail / string_current
     values["offset_fall"] = core["offset_fall"]
     values["offset_rise"] = core["offset_rise"]
@@ -282,7 +306,7 @@ def without_lag(values, vref, fall, rise):
     The model's falling and rising trips at mid code are compared with the rails at which the tap meets VREF plus
     each measured offset, and each offset moves by the difference times the tap ratio.
     """
-    good, bad = values[f"good{MID}"], values[f"bad{MID}"]
+    good, bad = values[ratio_name("good", MID)], values[ratio_name("bad", MID)]
     fall_lag = (vref + values["offset_fall"]) / good - fall
     rise_lag = rise - (vref + values["offset_rise"]) / bad
     if max(abs(fall_lag), abs(rise_lag)) > LAG_LIMIT:
@@ -333,13 +357,17 @@ def divider_deck(header, netlist, rail):
         "Rtest test_source test_en 1k",
         "Vbad bad_source 0 0",
         "Rbad bad_source bad 1k",
+        "Vtrim4 trim4_source 0 0",
+        "Rtrim4 trim4_source trim4 1k",
+        "Vtrim3 trim3_source 0 0",
+        "Rtrim3 trim3_source trim3 1k",
         "Vtrim2 trim2_source 0 0",
         "Rtrim2 trim2_source trim2 1k",
         "Vtrim1 trim1_source 0 0",
         "Rtrim1 trim1_source trim1 1k",
         "Vtrim0 trim0_source 0 0",
         "Rtrim0 trim0_source trim0 1k",
-        "XDIV vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider",
+        "XDIV vdd 0 force test_en trim4 trim3 trim2 trim1 trim0 bad tap fujrel_divider",
 
         # the pair's input gate on the tap
         "Ctap tap 0 20f",
@@ -348,9 +376,10 @@ def divider_deck(header, netlist, rail):
     for state in STATES:
         lines.append(f"alter vbad dc = {rail if state == 'bad' else 0:.6f}")
         for code in CODES:
-            lines += [f"alter v{name} dc = {bit * rail:.6f}" for name, bit in _bits(code).items()]
-            lines += ["op", "let ratio = v(tap) / v(vdd)", "let current = -i(vrail)",
-                      f'echo "divider {state} {code} ratio $&ratio current $&current"']
+            for fine in FINES:
+                lines += [f"alter v{name} dc = {bit * rail:.6f}" for name, bit in _bits(code, fine).items()]
+                lines += ["op", "let ratio = v(tap) / v(vdd)", "let current = -i(vrail)",
+                          f'echo "divider {state} {code} fine {fine} ratio $&ratio current $&current"']
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -414,7 +443,7 @@ def step_deck(header, netlist, fall):
         f"Vrail rail 0 PWL({rail})",
 
         # divider, comparator and Schmitt trigger as in the monitor, BAD loaded by the delay's gate
-        "XDIV vdd 0 force test_en trim2 trim1 trim0 bad tap fujrel_divider",
+        "XDIV vdd 0 force test_en trim4 trim3 trim2 trim1 trim0 bad tap fujrel_divider",
         "XCORE vdd 0 tap vref out2 nbias pbias bias_ok fujrel_core",
         "XSCHMITT vdd 0 out2 test_en bad tout fujrel_schmitt",
         "Cbad bad 0 4f",
@@ -504,7 +533,7 @@ def model_deck(header, vdd, parameters=PARAMETERS, prefix="model"):
     source, _, end = ramp_source()
     lines = ["Fujrel model on the falling and rising ramp", f".include {header}", f".include {parameters}",
              f".include {ROOT / 'benches' / 'stimulus.spice'}",
-             f"NDUT vdd 0 vref force test_en trim2 trim1 trim0 nrst tout {MODEL}",
+             f"NDUT {MODEL_NETS} {MODEL}",
              "Cnrst nrst 0 1p",
              "Ctout tout 0 1p"] + _controls() + [
         source,
@@ -565,9 +594,11 @@ def run(folder, header, netlist, vdd, vref, corner):
         log = _simulate(folder, "divider", divider_deck(header, netlist, rail))
         ratios, string_current = divider_ratios(log)
         for code in CODES:
-            print(f"model: code {code} ratio {ratios[('good', code)]:.6f} good, {ratios[('bad', code)]:.6f} bad")
+            for state in STATES:
+                print(f"model: code {code} {state}, ratio at fine 0 to 3 "
+                      + " ".join(f"{ratios[(state, code, fine)]:.6f}" for fine in FINES))
 
-        ratio_good, ratio_bad = ratios[("good", MID)], ratios[("bad", MID)]
+        ratio_good, ratio_bad = ratios[("good", MID, 0)], ratios[("bad", MID, 0)]
         thevenin = rail / string_current * ratio_good * (1 - ratio_good)
         schedule = core_schedule(ratio_good)
         _simulate(folder, "core", core_deck(header, netlist, ratio_good, ratio_bad, vref, thevenin, schedule))

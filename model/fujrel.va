@@ -6,16 +6,17 @@
 // Macros rather than analog functions, because OpenVAF returned wrong values from nested function calls
 `define step(x, width) (0.5 * (1 + tanh((x) / (width))))
 `define mix(low, high, share) ((low) + ((high) - (low)) * (share))
+`define coarse(p0, p1, p2, p3, p4, p5, p6, p7) `mix(`mix(`mix(p0, p1, bit0), `mix(p2, p3, bit0), bit1), `mix(`mix(p4, p5, bit0), `mix(p6, p7, bit0), bit1), bit2)
 
-module fujrel(VDD, VSS, VREF, FORCE, TEST_EN, TRIM2, TRIM1, TRIM0, NRST, TOUT);
-    inout VDD, VSS, VREF, FORCE, TEST_EN, TRIM2, TRIM1, TRIM0, NRST, TOUT;
-    electrical VDD, VSS, VREF, FORCE, TEST_EN, TRIM2, TRIM1, TRIM0, NRST, TOUT;
+module fujrel(VDD, VSS, VREF, FORCE, TEST_EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, NRST, TOUT);
+    inout VDD, VSS, VREF, FORCE, TEST_EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, NRST, TOUT;
+    electrical VDD, VSS, VREF, FORCE, TEST_EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, NRST, TOUT;
 
     // BAD as a share of its full level, and the timing capacitor
     // BAD is a continuous state, because OpenVAF compiles cross and transition but gives wrong results with them.
     electrical bad, cap;
 
-    // divider ratio TAP / TOP of each code, with BAD low
+    // divider ratio TAP / TOP of each coarse code with TRIM4..3 low, with BAD low
     parameter real good0 = 91.0 / 171 from (0:1);
     parameter real good1 = 92.0 / 171 from (0:1);
     parameter real good2 = 93.0 / 171 from (0:1);
@@ -34,6 +35,60 @@ module fujrel(VDD, VSS, VREF, FORCE, TEST_EN, TRIM2, TRIM1, TRIM0, NRST, TOUT);
     parameter real bad5 = 89.0 / 164 from (0:1);
     parameter real bad6 = 90.0 / 164 from (0:1);
     parameter real bad7 = 91.0 / 164 from (0:1);
+
+    // fine setting 1, TRIM3 high, the half unit shorted, with BAD low and high
+    parameter real good0_1 = 91.0 / 170.5 from (0:1);
+    parameter real good1_1 = 92.0 / 170.5 from (0:1);
+    parameter real good2_1 = 93.0 / 170.5 from (0:1);
+    parameter real good3_1 = 94.0 / 170.5 from (0:1);
+    parameter real good4_1 = 95.0 / 170.5 from (0:1);
+    parameter real good5_1 = 96.0 / 170.5 from (0:1);
+    parameter real good6_1 = 97.0 / 170.5 from (0:1);
+    parameter real good7_1 = 98.0 / 170.5 from (0:1);
+    parameter real bad0_1 = 84.0 / 163.5 from (0:1);
+    parameter real bad1_1 = 85.0 / 163.5 from (0:1);
+    parameter real bad2_1 = 86.0 / 163.5 from (0:1);
+    parameter real bad3_1 = 87.0 / 163.5 from (0:1);
+    parameter real bad4_1 = 88.0 / 163.5 from (0:1);
+    parameter real bad5_1 = 89.0 / 163.5 from (0:1);
+    parameter real bad6_1 = 90.0 / 163.5 from (0:1);
+    parameter real bad7_1 = 91.0 / 163.5 from (0:1);
+
+    // fine setting 2, TRIM4 high, the unit shorted, with BAD low and high
+    parameter real good0_2 = 91.0 / 170.0 from (0:1);
+    parameter real good1_2 = 92.0 / 170.0 from (0:1);
+    parameter real good2_2 = 93.0 / 170.0 from (0:1);
+    parameter real good3_2 = 94.0 / 170.0 from (0:1);
+    parameter real good4_2 = 95.0 / 170.0 from (0:1);
+    parameter real good5_2 = 96.0 / 170.0 from (0:1);
+    parameter real good6_2 = 97.0 / 170.0 from (0:1);
+    parameter real good7_2 = 98.0 / 170.0 from (0:1);
+    parameter real bad0_2 = 84.0 / 163.0 from (0:1);
+    parameter real bad1_2 = 85.0 / 163.0 from (0:1);
+    parameter real bad2_2 = 86.0 / 163.0 from (0:1);
+    parameter real bad3_2 = 87.0 / 163.0 from (0:1);
+    parameter real bad4_2 = 88.0 / 163.0 from (0:1);
+    parameter real bad5_2 = 89.0 / 163.0 from (0:1);
+    parameter real bad6_2 = 90.0 / 163.0 from (0:1);
+    parameter real bad7_2 = 91.0 / 163.0 from (0:1);
+
+    // fine setting 3, both high, one and a half units shorted, with BAD low and high
+    parameter real good0_3 = 91.0 / 169.5 from (0:1);
+    parameter real good1_3 = 92.0 / 169.5 from (0:1);
+    parameter real good2_3 = 93.0 / 169.5 from (0:1);
+    parameter real good3_3 = 94.0 / 169.5 from (0:1);
+    parameter real good4_3 = 95.0 / 169.5 from (0:1);
+    parameter real good5_3 = 96.0 / 169.5 from (0:1);
+    parameter real good6_3 = 97.0 / 169.5 from (0:1);
+    parameter real good7_3 = 98.0 / 169.5 from (0:1);
+    parameter real bad0_3 = 84.0 / 162.5 from (0:1);
+    parameter real bad1_3 = 85.0 / 162.5 from (0:1);
+    parameter real bad2_3 = 86.0 / 162.5 from (0:1);
+    parameter real bad3_3 = 87.0 / 162.5 from (0:1);
+    parameter real bad4_3 = 88.0 / 162.5 from (0:1);
+    parameter real bad5_3 = 89.0 / 162.5 from (0:1);
+    parameter real bad6_3 = 90.0 / 162.5 from (0:1);
+    parameter real bad7_3 = 91.0 / 162.5 from (0:1);
     parameter real string_resistance = 2.39e6 from (0:inf);
 
     // comparator, TAP minus VREF at each decision on a still rail
@@ -56,8 +111,8 @@ module fujrel(VDD, VSS, VREF, FORCE, TEST_EN, TRIM2, TRIM1, TRIM0, NRST, TOUT);
     parameter real output_resistance = 1e3 from (0:inf);
     parameter real logic_width = 10e-3 from (0:inf);
 
-    real rail, test, bit0, bit1, bit2, ratio_good, ratio_bad, top, state, ratio, tap, decision;
-    real good01, good23, good45, good67, good03, good47, bad01, bad23, bad45, bad67, bad03, bad47;
+    real rail, test, bit0, bit1, bit2, bit3, bit4, ratio_good, ratio_bad, top, state, ratio, tap, decision;
+    real good_fine0, good_fine1, good_fine2, good_fine3, bad_fine0, bad_fine1, bad_fine2, bad_fine3;
     real margin, magnitude, rate, target, bias_ok, asserted, clear, released;
 
     analog begin
@@ -68,22 +123,20 @@ module fujrel(VDD, VSS, VREF, FORCE, TEST_EN, TRIM2, TRIM1, TRIM0, NRST, TOUT);
         bit0 = `step(V(TRIM0, VSS) - 0.5 * rail, logic_width);
         bit1 = `step(V(TRIM1, VSS) - 0.5 * rail, logic_width);
         bit2 = `step(V(TRIM2, VSS) - 0.5 * rail, logic_width);
+        bit3 = `step(V(TRIM3, VSS) - 0.5 * rail, logic_width);
+        bit4 = `step(V(TRIM4, VSS) - 0.5 * rail, logic_width);
 
-        // divider ratio of the code, one bit at a time
-        good01 = `mix(good0, good1, bit0);
-        good23 = `mix(good2, good3, bit0);
-        good45 = `mix(good4, good5, bit0);
-        good67 = `mix(good6, good7, bit0);
-        good03 = `mix(good01, good23, bit1);
-        good47 = `mix(good45, good67, bit1);
-        ratio_good = `mix(good03, good47, bit2);
-        bad01 = `mix(bad0, bad1, bit0);
-        bad23 = `mix(bad2, bad3, bit0);
-        bad45 = `mix(bad4, bad5, bit0);
-        bad67 = `mix(bad6, bad7, bit0);
-        bad03 = `mix(bad01, bad23, bit1);
-        bad47 = `mix(bad45, bad67, bit1);
-        ratio_bad = `mix(bad03, bad47, bit2);
+        // divider ratio of the coarse code at each fine setting, then of the fine setting
+        good_fine0 = `coarse(good0, good1, good2, good3, good4, good5, good6, good7);
+        good_fine1 = `coarse(good0_1, good1_1, good2_1, good3_1, good4_1, good5_1, good6_1, good7_1);
+        good_fine2 = `coarse(good0_2, good1_2, good2_2, good3_2, good4_2, good5_2, good6_2, good7_2);
+        good_fine3 = `coarse(good0_3, good1_3, good2_3, good3_3, good4_3, good5_3, good6_3, good7_3);
+        ratio_good = `mix(`mix(good_fine0, good_fine1, bit3), `mix(good_fine2, good_fine3, bit3), bit4);
+        bad_fine0 = `coarse(bad0, bad1, bad2, bad3, bad4, bad5, bad6, bad7);
+        bad_fine1 = `coarse(bad0_1, bad1_1, bad2_1, bad3_1, bad4_1, bad5_1, bad6_1, bad7_1);
+        bad_fine2 = `coarse(bad0_2, bad1_2, bad2_2, bad3_2, bad4_2, bad5_2, bad6_2, bad7_2);
+        bad_fine3 = `coarse(bad0_3, bad1_3, bad2_3, bad3_3, bad4_3, bad5_3, bad6_3, bad7_3);
+        ratio_bad = `mix(`mix(bad_fine0, bad_fine1, bit3), `mix(bad_fine2, bad_fine3, bit3), bit4);
 
         // divider top from the rail, or from FORCE in test mode
         top = `mix(rail, V(FORCE, VSS), test);

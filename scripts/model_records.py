@@ -41,9 +41,16 @@ DIP_START, DIP_EDGE, DIP_AFTER = 150 * US, 20e-9, 30 * US
 CHECKED_US = (1, 2, 5)
 CHECK_LOW, CHECK_HIGH, CHECK_STEPS, CHECK_JOBS = 0.5, 2.0, 3, 2
 
+# Model runs at once, outside the signoff runs, which start two ngspice of their own
+MODEL_JOBS = 2
+
 
 class RecordFailure(RuntimeError):
     """A run of the record that gave no figure."""
+
+
+# Set by --schematic, for a cell whose layout does not have its schematic's ports yet
+SCHEMATIC = False
 
 
 def corners():
@@ -59,6 +66,8 @@ def signoff(bench, corner, name, at=None):
     """One bench at one corner through signoff sim, and the folder of its run."""
     out = OUT / name
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out.relative_to(ROOT))]
+    if SCHEMATIC:
+        command.append("--schematic")
     if at:
         command += ["--at", at]
     print(f"records: {' '.join(command[1:])}", flush=True)
@@ -85,11 +94,13 @@ def extract(corner, name, at=None):
     return card, found, out, folder
 
 
-def deck(card, vdd, code, rail, end, extra=(), save="v(vdd) v(ndut#bad) v(nrst)", step="100n"):
-    bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(3))
-    lines = ["Fujrel model record", OPTIONS, f".param vdd={vdd} vref={reference()} {bits}", f".include {card}",
-             f".include {STIMULUS}",
-             f"NDUT vdd 0 vref force test_en trim2 trim1 trim0 nrst tout {model.MODEL}",
+def bits(code, fine=0):
+    return " ".join(f"{name}={level}" for name, level in trim._bits(code, fine).items())
+
+
+def deck(card, vdd, code, rail, end, extra=(), save="v(vdd) v(ndut#bad) v(nrst)", step="100n", fine=0):
+    lines = ["Fujrel model record", OPTIONS, f".param vdd={vdd} vref={reference()} {bits(code, fine)}",
+             f".include {card}", f".include {STIMULUS}", f"NDUT {model.MODEL_NETS} {model.MODEL}",
              "Cnrst nrst 0 1p", "Ctout tout 0 1p", "Vtest test_level 0 0", "Vforce force_source 0 0", rail, *extra,
              ".control", f"pre_osdi {OSDI}", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", f"save {save}",
              f"tran 20n {end:.6e} 0 {step}", "let bad = v(ndut#bad) * v(vdd)", "wrdata record.txt v(vdd) bad v(nrst)",
@@ -163,6 +174,7 @@ def noise():
 def temperature():
     rows, errors = {}, {}
     vdd = corners()["tt"]["vdd"]
+    codes = [(code, fine) for code in model.CODES for fine in model.FINES]
     for temp in TEMPERATURES:
         card, found, _, _ = extract("tt", f"model_temp_{temp}", at=f"temp={temp}")
         errors[temp] = (found["trip_error_mv"], found["transistor_fall_v"])
@@ -173,31 +185,47 @@ def temperature():
         end = bottom + (TEMP_TOP - TEMP_BOTTOM) / model.SLOW
         rail = "Vrail rail 0 " + pwl([(0, 0), (10 * US, vdd), (20 * US, 1.32), (40 * US, 1.32), (start, TEMP_TOP),
                                       (bottom, TEMP_BOTTOM), (end, TEMP_TOP)])
-        for code in model.CODES:
-            record = simulate(OUT / f"temp_runs/{temp}_{code}", deck(card, vdd, code, rail, end))
+
+        def run(setting):
+            code, fine = setting
+            record = simulate(OUT / f"temp_runs/{temp}_{code}_{fine}", deck(card, vdd, code, rail, end, fine=fine))
             keep = [index for index, when in enumerate(record["time"]) if when >= start]
-            trip = trip_measure(TripRecord(*([record[name][index] for index in keep] for name in ("time", "rail", "bad"))))
-            rows[(temp, code)] = trip
-            print(f"records: {temp} C code {code}: falls at {trip.fall_v:.5f} V, rises at {trip.rise_v:.5f} V", flush=True)
+            return trip_measure(TripRecord(*([record[name][index] for index in keep] for name in ("time", "rail", "bad"))))
 
-    trimmed, error = trim.best({code: rows[(27, code)].fall_v for code in model.CODES})
-    print(f"records: the trim picks code {trimmed} at 27 C, {error:+.2f} mV from {trim.TARGET} V")
+        # Run the codes two at a time, in order
+        with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+            for (code, fine), trip in zip(codes, pool.map(run, codes)):
+                rows[(temp, code, fine)] = trip
+                print(f"records: {temp} C coarse {code} fine {fine}: falls at {trip.fall_v:.5f} V, "
+                      f"rises at {trip.rise_v:.5f} V", flush=True)
 
-    print("\n| Code | " + " | ".join(f"{temp} C fall (V)" for temp in TEMPERATURES) + " | Fall span (mV) | "
+    # Name every temperature at which the 32 codes do not fall in order
+    unordered = [temp for temp in TEMPERATURES
+                 if any(rows[(temp, *lower)].fall_v >= rows[(temp, *higher)].fall_v for higher, lower in zip(codes, codes[1:]))]
+    print("records: the 32 codes fall in order at " + ("every temperature" if not unordered else
+          "every temperature but " + ", ".join(f"{temp} C" for temp in unordered)))
+
+    (code, fine), error = trim.best({setting: rows[(27, *setting)].fall_v for setting in codes})
+    name = f"Code {codes.index((code, fine))} (coarse {code}, fine {fine})"
+    print(f"records: the trim picks {name.lower()} at 27 C, {error:+.2f} mV from {trim.TARGET} V")
+    steps = [1e3 * (rows[(27, *higher)].fall_v - rows[(27, *lower)].fall_v) for higher, lower in zip(codes, codes[1:])]
+    print(f"records: steps between neighbouring codes at 27 C, {min(steps):.2f} to {max(steps):.2f} mV")
+
+    print("\n| Code | Coarse | Fine | " + " | ".join(f"{temp} C fall (V)" for temp in TEMPERATURES) + " | Fall span (mV) | "
           + " | ".join(f"{temp} C hysteresis (mV)" for temp in TEMPERATURES) + " |")
-    print("|---|" + "---|" * (2 * len(TEMPERATURES) + 1))
-    for code in model.CODES:
-        falls = [rows[(temp, code)].fall_v for temp in TEMPERATURES]
-        mark = " (trimmed)" if code == trimmed else ""
-        print(f"| {code}{mark} | " + " | ".join(f"{volts:.5f}" for volts in falls)
+    print("|---|---|---|" + "---|" * (2 * len(TEMPERATURES) + 1))
+    for index, (coarse, setting) in enumerate(codes):
+        falls = [rows[(temp, coarse, setting)].fall_v for temp in TEMPERATURES]
+        mark = " (trimmed)" if (coarse, setting) == (code, fine) else ""
+        print(f"| {index}{mark} | {coarse} | {setting} | " + " | ".join(f"{volts:.5f}" for volts in falls)
               + f" | {1e3 * (max(falls) - min(falls)):.2f} | "
-              + " | ".join(f"{rows[(temp, code)].hyst_mv:.2f}" for temp in TEMPERATURES) + " |")
+              + " | ".join(f"{rows[(temp, coarse, setting)].hyst_mv:.2f}" for temp in TEMPERATURES) + " |")
 
-    print("\n| Temperature (C) | Transistors' fall at code 4 (V) | Model minus transistors (mV) | "
-          f"Code {trimmed} fall (V) | Code {trimmed} rise (V) | Code {trimmed} error from {trim.TARGET} V (mV) |")
+    print(f"\n| Temperature (C) | Transistors' fall at coarse {model.MID}, fine 0 (V) | Model minus transistors (mV) | "
+          f"{name} fall (V) | {name} rise (V) | {name} error from {trim.TARGET} V (mV) |")
     print("|---|---|---|---|---|---|")
     for temp in TEMPERATURES:
-        trip = rows[(temp, trimmed)]
+        trip = rows[(temp, code, fine)]
         print(f"| {temp} | {errors[temp][1]:.5f} | {errors[temp][0]:+.3f} | {trip.fall_v:.5f} | {trip.rise_v:.5f} | "
               f"{1e3 * (trip.fall_v - trim.TARGET):+.2f} |")
 
@@ -249,7 +277,7 @@ def transistor_check(folder, userinit, vdd, fall, length, depth, name):
     lines = ["Fujrel transistors under a rail dip", f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}",
              trim._circuit("fujrel_core.spice"), trim._circuit("fujrel_top.spice"),
              f".include {ROOT / 'benches' / 'monitor.spice'}",
-             ".param " + " ".join(f"trim{bit}={(model.MID >> bit) & 1}" for bit in range(3)),
+             f".param {bits(model.MID)}",
              "Vtest test_level 0 0", "Vforce force_source 0 0", rail,
              ".control", "set wr_singlescale", "set wr_vecnames", "save v(vdd) v(xdut.bad) v(nrst)",
              f"tran 20n {end:.6e} 0 {min(100e-9, max(length / 20, 5e-9)):.3g}",
@@ -276,7 +304,7 @@ def immunity():
 
     # Depths count from the model's static falling trip, since a ramp of 250 V/s crosses it late by the comparator's lag
     values = card_values(card)
-    fall = (reference() + values["offset_fall"]) / values[f"good{model.MID}"]
+    fall = (reference() + values["offset_fall"]) / values[model.ratio_name("good", model.MID)]
     print(f"records: model's static falling trip {fall:.5f} V at tt, on the 250 V/s ramp {found['fall_v']:.5f} V, "
           f"transistors on that ramp {found['transistor_fall_v']:.5f} V", flush=True)
     depths = {}
@@ -334,7 +362,10 @@ RECORDS = {"noise": noise, "temp": temperature, "immunity": immunity}
 def main():
     parser = argparse.ArgumentParser(description="Long records on the Fujrel model")
     parser.add_argument("record", choices=sorted(RECORDS))
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics where a cell has a layout")
     arguments = parser.parse_args()
+    global SCHEMATIC
+    SCHEMATIC = arguments.schematic
     OUT.mkdir(parents=True, exist_ok=True)
     try:
         RECORDS[arguments.record]()

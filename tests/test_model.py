@@ -10,6 +10,7 @@ import pytest
 
 from fujrel import model
 from fujrel.record import RecordError, crossings, read
+from fujrel.trim import _bits
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,17 +25,37 @@ def case(name, names):
 
 def test_divider_log_gives_every_ratio():
     ratios, current = model.divider_ratios((CASES / "model_divider_known.txt").read_text())
-    assert ratios[("good", 4)] == pytest.approx(95 / 171, abs=1e-6)
-    assert ratios[("bad", 4)] == pytest.approx(88 / 164, abs=1e-6)
-    assert ratios[("good", 0)] == pytest.approx(91 / 171, abs=1e-6)
-    assert ratios[("bad", 7)] == pytest.approx(91 / 164, abs=1e-6)
+    assert len(ratios) == 64
+    assert ratios[("good", 4, 0)] == pytest.approx(95 / 171, abs=1e-6)
+    assert ratios[("bad", 4, 0)] == pytest.approx(88 / 164, abs=1e-6)
+    assert ratios[("good", 0, 0)] == pytest.approx(91 / 171, abs=1e-6)
+    assert ratios[("bad", 7, 0)] == pytest.approx(91 / 164, abs=1e-6)
+    assert ratios[("good", 4, 1)] == pytest.approx(95 / 170.5, abs=1e-6)
+    assert ratios[("good", 0, 2)] == pytest.approx(91 / 170, abs=1e-6)
+    assert ratios[("bad", 7, 3)] == pytest.approx(91 / 162.5, abs=1e-6)
+    assert ratios[("bad", 2, 2)] == pytest.approx(86 / 163, abs=1e-6)
     assert current == pytest.approx(0.45e-6, rel=1e-6)
 
 
+@pytest.mark.parametrize("code", model.CODES)
+def test_divider_unit_moves_the_trip_twice_as_far_as_the_half_unit(code):
+    ratios, _ = model.divider_ratios((CASES / "model_divider_known.txt").read_text())
+    falls = [0.6 / ratios[("good", code, fine)] for fine in model.FINES]
+    half, unit = falls[0] - falls[1], falls[0] - falls[2]
+    assert half == pytest.approx(0.6 * 0.5 / (91 + code), abs=5e-6)
+    assert unit == pytest.approx(2 * half, abs=5e-6)
+    assert falls[0] - falls[3] == pytest.approx(3 * half, abs=5e-6)
+
+
 @pytest.mark.parametrize("name, message", [
-    ("model_divider_missing.txt", "no ratio for bad 5"),
-    ("model_divider_garbled.txt", "unreadable line"),
-    ("model_divider_swapped.txt", "code 3 does not step down"),
+    ("model_divider_missing.txt", "no ratio for bad 5 fine 0$"),
+    ("model_divider_garbled.txt", "unreadable line 'divider good 4 fine 0 "),
+    ("model_divider_swapped.txt", "code 3 fine 0 does not step down"),
+    ("model_divider_fine_missing.txt", "no ratio for bad 5 fine 3$"),
+    ("model_divider_fine_garbled.txt", "unreadable line 'divider good 4 fine 2 "),
+    ("model_divider_fine_swapped.txt", "code 6 fine 1 does not step down"),
+    ("model_divider_fine_order.txt", "fine setting 2 of code 2 \\(good\\) does not raise"),
+    ("model_divider_coarse_only.txt", "unreadable line 'divider good 0 ratio"),
 ])
 def test_broken_divider_log_fails(name, message):
     with pytest.raises(model.ModelError, match=message):
@@ -44,6 +65,19 @@ def test_broken_divider_log_fails(name, message):
 def test_empty_divider_log_fails():
     with pytest.raises(model.ModelError, match="no ratio"):
         model.divider_ratios("")
+
+
+def test_divider_log_with_a_ratio_twice_fails():
+    text = (CASES / "model_divider_known.txt").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("divider good 1 fine 3 "))
+    with pytest.raises(model.ModelError, match="two ratios for good 1 fine 3"):
+        model.divider_ratios(text + line + "\n")
+
+
+def test_ratio_names_keep_the_coarse_names_at_fine_zero():
+    assert model.ratio_name("good", 4) == "good4"
+    assert model.ratio_name("bad", 7, 0) == "bad7"
+    assert model.ratio_name("good", 0, 3) == "good0_3"
 
 
 # Comparator
@@ -186,10 +220,13 @@ def test_parameters_from_block_figures():
     assert values["string_resistance"] == pytest.approx(2.4e6, rel=1e-6)
     assert values["quiescent_current"] == pytest.approx(1.005e-6, rel=1e-6)
     assert values["offset_rise"] == 1.5e-3 and values["good4"] == pytest.approx(95 / 171, abs=1e-6)
+    assert values["good4_2"] == pytest.approx(95 / 170, abs=1e-6) and values["bad0_1"] == pytest.approx(84 / 163.5, abs=1e-6)
+    assert sum(1 for name in values if re.fullmatch(r"(good|bad)\d(_\d)?", name)) == 64
     assert values["response"] == 0.6e-6 and values["overdrive"] == 25e-3 and values["exponent"] == 0.65
     card = model.model_card(values, "tt")
     assert f".model {model.MODEL} fujrel" in card
     assert "+ bad4=0.536585" in card
+    assert "+ bad4_3=0.541538" in card
 
 
 def test_lag_comes_off_the_offsets():
@@ -227,8 +264,7 @@ def compiled(tmp_path_factory):
 
 def simulate(folder, name, lines, measures):
     """Run a deck around the model and return its measures, failing on any missing one."""
-    deck = [f"Fujrel model test {name}", ".model monitor fujrel",
-            "NDUT vdd 0 vref force test_en trim2 trim1 trim0 nrst tout monitor",
+    deck = [f"Fujrel model test {name}", ".model monitor fujrel", f"NDUT {model.MODEL_NETS} monitor",
             "Rref vref_source vref 10k", "Cnrst nrst 0 1p", "Ctout tout 0 1p"] + lines
     deck += [".control", f"pre_osdi {folder / 'fujrel.osdi'}", "run"] + [line for line, _ in measures]
     deck += [f'echo "result {key} $&{key}"' for _, key in measures] + [".endc", ".end", ""]
@@ -240,26 +276,36 @@ def simulate(folder, name, lines, measures):
     return {key: float(value) for key, value in found.items()}
 
 
-def trims(code, rail="v(vdd)"):
+def trims(code, fine=0, rail="v(vdd)"):
     lines = []
-    for bit in range(3):
-        level = (code >> bit) & 1
-        lines += [f"Btrim{bit} trim{bit}_source 0 V = {level} * {rail}", f"Rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    for name, level in _bits(code, fine).items():
+        lines += [f"B{name} {name}_source 0 V = {level} * {rail}", f"R{name} {name}_source {name} 1k"]
     return lines
 
 
-# The defaults hold the offsets less the model's own lag, so on a ramp of 250 V/s it trips where the comparator's
-# offsets measured on that ramp (-0.78 and 1.45 mV at typical) put it
-@pytest.mark.parametrize("code", [0, 4, 7])
-def test_model_trips_follow_its_ratios(compiled, code):
+def ramp_trips(folder, code, fine):
     ramp = ["Vrail vdd 0 PWL(0 0 10u 1.32 40u 1.32 {40u + 0.35 / 250} 0.97 {40u + 0.7 / 250} 1.32)",
             "Vref vref_source 0 0.6", "Vtest test_en 0 0", "Vforce force 0 0", ".tran 20n {40u + 0.7 / 250} 0 100n"]
-    found = simulate(compiled, f"ramp{code}", ramp + trims(code), [
+    return simulate(folder, f"ramp{code}_{fine}", ramp + trims(code, fine), [
         ("meas tran fall find v(vdd) when v(ndut#bad)=0.5 rise=1 td=40u", "fall"),
         ("meas tran rise find v(vdd) when v(ndut#bad)=0.5 fall=1 td=40u", "rise"),
     ])
-    assert found["fall"] == pytest.approx((0.6 - 0.78e-3) * 171 / (91 + code), abs=0.3e-3)
-    assert found["rise"] == pytest.approx((0.6 + 1.45e-3) * 164 / (84 + code), abs=0.3e-3)
+
+
+# The defaults hold the offsets less the model's own lag, so on a ramp of 250 V/s it trips where the comparator's
+# offsets measured on that ramp (-0.78 and 1.45 mV at typical) put it. The fine settings shorten both strings.
+@pytest.mark.parametrize("code, fine", [(0, 0), (4, 0), (7, 0), (0, 3), (4, 1), (4, 2), (7, 3)])
+def test_model_trips_follow_its_ratios(compiled, code, fine):
+    found = ramp_trips(compiled, code, fine)
+    assert found["fall"] == pytest.approx((0.6 - 0.78e-3) * (171 - fine / 2) / (91 + code), abs=0.3e-3)
+    assert found["rise"] == pytest.approx((0.6 + 1.45e-3) * (164 - fine / 2) / (84 + code), abs=0.3e-3)
+
+
+def test_model_unit_moves_the_trip_twice_as_far_as_the_half_unit(compiled):
+    falls = [ramp_trips(compiled, 4, fine)["fall"] for fine in (0, 1, 2)]
+    half, unit = falls[0] - falls[1], falls[0] - falls[2]
+    assert half == pytest.approx(0.6 * 0.5 / 95, abs=0.1e-3)
+    assert unit == pytest.approx(2 * half, abs=0.05e-3)
 
 
 def test_model_release_and_low_rail(compiled):

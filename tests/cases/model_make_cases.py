@@ -167,18 +167,28 @@ def release():
     return time, rail, bad, nrst
 
 
-def divider_log(drop=None, garble=None, swap=None):
+def divider_log(drop=None, garble=None, swap=None, order=None, coarse_only=False):
+    """The divider deck's log for a string of equal units, whose fine settings shorten it by half a unit each.
+
+    drop leaves out one ratio, garble breaks its number, swap exchanges the good and bad ratios of one code and fine
+    setting, and order exchanges fine settings 1 and 2 of one coarse code, as if TRIM4 and TRIM3 were swapped.
+    coarse_only writes the eight codes of the 3-bit trim in the form without a fine setting.
+    """
     lines = [NOTICE.strip(), "Circuit: Fujrel model, divider ratios", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for state, units, total in (("good", 91, 171), ("bad", 84, 164)):
         for code in model.CODES:
-            ratio = (units + code) / total
-            if swap == code:
-                ratio = (84 + code) / 164 if state == "good" else (91 + code) / 171
-            text = f"{ratio:.6f}"
-            if garble == (state, code):
-                text = text.replace("5", "x", 1)
-            if drop != (state, code):
-                lines += ["No. of Data Rows : 1", f"divider {state} {code} ratio {text} current {1.08 / 2.4e6:.6e}"]
+            for fine in ([0] if coarse_only else model.FINES):
+                shorted = (3 - fine if fine in (1, 2) else fine) / 2 if order == code else fine / 2
+                ratio = (units + code) / (total - shorted)
+                if swap == (code, fine):
+                    ratio = (84 + code) / (164 - shorted) if state == "good" else (91 + code) / (171 - shorted)
+                text = f"{ratio:.6f}"
+                if garble == (state, code, fine):
+                    text = text[:2] + "x" + text[3:]
+                if drop == (state, code, fine):
+                    continue
+                where = f"{code}" if coarse_only else f"{code} fine {fine}"
+                lines += ["No. of Data Rows : 1", f"divider {state} {where} ratio {text} current {1.08 / 2.4e6:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -195,9 +205,14 @@ def main():
     write("model_ramp_swapped.txt", model.RAMP_NAMES, ramp(swapped=True))
     write("model_release_known.txt", model.RELEASE_NAMES, release())
     for name, text in (("model_divider_known.txt", divider_log()),
-                       ("model_divider_missing.txt", divider_log(drop=("bad", 5))),
-                       ("model_divider_garbled.txt", divider_log(garble=("good", 4))),
-                       ("model_divider_swapped.txt", divider_log(swap=3))):
+                       ("model_divider_missing.txt", divider_log(drop=("bad", 5, 0))),
+                       ("model_divider_garbled.txt", divider_log(garble=("good", 4, 0))),
+                       ("model_divider_swapped.txt", divider_log(swap=(3, 0))),
+                       ("model_divider_fine_missing.txt", divider_log(drop=("bad", 5, 3))),
+                       ("model_divider_fine_garbled.txt", divider_log(garble=("good", 4, 2))),
+                       ("model_divider_fine_swapped.txt", divider_log(swap=(6, 1))),
+                       ("model_divider_fine_order.txt", divider_log(order=2)),
+                       ("model_divider_coarse_only.txt", divider_log(coarse_only=True))):
         (HERE / name).write_text(text)
         print(f"wrote {name}")
 

@@ -181,7 +181,7 @@ On a fresh machine two commands do all the set-up:
     make cycle      # simulates the extracted macro through the power cycle at tt and writes doc/cycle_tt.png
     make check      # runs the Python tests, builds the layouts and the LEF and runs signoff run on every configuration in signoff/
 
-Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). .ci/run runs `make cycle`, then `make check`, as a new user would. Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with all six cells extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner on the schematics. `make gds` builds the layouts and the LEF alone, and `make pictures` renders doc/layout from them. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/. `make model-noise`, `make model-temp` and `make model-immunity` run the model's long records (a slow ramp with the rail noise added, every trim code over temperature, and the depth of a rail dip that asserts NRST against its length, with three points on transistors) into runs/. `make logic` and `make flow` run the logic's Icarus bench and its OpenROAD flow alone. `make datasheet-runs` then `make datasheet` redraw the datasheet's plots.
+Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). .ci/run runs `make cycle`, then `make check`, as a new user would. Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with all six cells extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner on the schematics. `make gds` builds the layouts and the LEF alone, and `make pictures` renders doc/layout from them. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/. `make model-noise`, `make model-temp` and `make model-immunity` run the model's long records (a slow ramp with the rail noise added, every trim code over temperature, and the depth of a rail dip that asserts NRST against its length, with three points on transistors) into runs/. With `SCHEMATIC=1` they run every cell's schematic, and the record's first line says so. `make logic` and `make flow` run the logic's Icarus bench and its OpenROAD flow alone. `make datasheet-runs` then `make datasheet` redraw the datasheet's plots.
 
 ![VDD, NRST and BAD, then the timing capacitor and BIAS_OK, through the power cycle at tt](doc/cycle_tt.png)
 

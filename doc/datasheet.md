@@ -130,7 +130,7 @@ Note that a brown-out of VDD is not watched in test mode. If you leave test mode
 
 ## Model
 
-model/fujrel.va is a Verilog-A model of the whole monitor with the analog top's ports (VDD, VSS, VREF, FORCE, TEST_EN, TRIM2..0, NRST, TOUT), compiled with OpenVAF and loaded through OSDI. It holds the divider ratio of each code with BAD low and high, the comparator's falling and rising offsets against VREF and its speed against overdrive, the release delay as the capacitor's charge to its threshold, the rail at which the bias is good, and the supply current. Its hysteresis and its release delay are continuous internal states, because OpenVAF gives wrong results with cross, timer and transition.
+model/fujrel.va is a Verilog-A model of the whole monitor with the analog top's ports (VDD, VSS, VREF, FORCE, TEST_EN, TRIM4..0, NRST, TOUT), compiled with OpenVAF and loaded through OSDI. It holds the divider ratio of each of the 32 codes (the coarse code on TRIM2..0 and the fine setting on TRIM4..3) with BAD low and high, the comparator's falling and rising offsets against VREF and its speed against overdrive, the release delay as the capacitor's charge to its threshold, the rail at which the bias is good, and the supply current. Its hysteresis and its release delay are continuous internal states, because OpenVAF gives wrong results with cross, timer and transition.
 
 The model bench (fujrel/model.py) takes the parameters from simulations of the divider, the core with the Schmitt trigger and the delay alone, at the same corner and with the core extracted, and never from the monitor's own trip point. It then runs the model and the transistors through the same 250 V/s falling ramp at code 4, and row model_agreement holds the difference within 5 mV at every corner.
 
