@@ -15,8 +15,8 @@ XBIAS VDD VSS NBIAS PBIAS BIAS_OK fujrel_bias
 .ends fujrel_core
 """
 TOP = """* top
-.subckt fujrel_top VDD VSS VREF FORCE TEST_EN TRIM2 TRIM1 TRIM0 NRST TOUT
-XDIV VDD VSS FORCE TEST_EN TRIM2 TRIM1 TRIM0 BAD TAP fujrel_divider
+.subckt fujrel_top VDD VSS VREF FORCE TEST_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NRST TOUT
+XDIV VDD VSS FORCE TEST_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAD TAP fujrel_divider
 XCORE VDD VSS TAP VREF OUT2 NBIAS PBIAS BIAS_OK fujrel_core
 XSCHMITT VDD VSS OUT2 TEST_EN BAD TOUT fujrel_schmitt
 XDELAY VDD VSS BAD TEST_EN BIAS_OK PBIAS NRST fujrel_delay
@@ -36,7 +36,7 @@ def test_known_top(tmp_path):
                                                 "xdut_out2", "xdut_xcore_gate3", "xdut_xcore_gate3"])
     assert found["xdelay"] == ("fujrel_delay", ["vdd", "0", "xdut_bad", "test_en", "xdut_bias_ok", "xdut_pbias",
                                                 "nrst"])
-    assert found["xdiv"][1][7:] == ["xdut_bad", "xdut_tap"]
+    assert found["xdiv"][1][9:] == ["xdut_bad", "xdut_tap"]
     assert found["xpair"][1][2] == "xdut_tap"
 
 
