@@ -20,6 +20,7 @@ SLOW = 0.25e3
 RAIL_TOP = 1.32
 US = 1e-6
 MODEL = "fujrel_monitor"
+RATIOS = "divider_ratios.txt"
 MODEL_NETS = "vdd 0 vref force test_en trim4 trim3 trim2 trim1 trim0 nrst tout"
 PARAMETERS = "model.spice"
 FIRST_PARAMETERS = "model_first.spice"
@@ -86,7 +87,7 @@ def ratio_name(state, code, fine=0):
 
 def divider_ratios(log):
     """Ratio of TAP to the rail for every coarse code, fine setting and state, keyed (state, code, fine), and the
-    string current at mid code, from the divider log."""
+    string current at mid code, from the divider deck's ratio file."""
     ratios, current = {}, None
     for line in log.splitlines():
         line = line.strip()
@@ -372,6 +373,10 @@ def divider_deck(header, netlist, rail):
         # the pair's input gate on the tap
         "Ctap tap 0 20f",
         ".control",
+
+        # Write the ratios to a file of their own, because a note that ngspice prints on stderr during an op can land
+        # inside a line of the log
+        f'echo "Fujrel divider ratios" > {RATIOS}',
     ]
     for state in STATES:
         lines.append(f"alter vbad dc = {rail if state == 'bad' else 0:.6f}")
@@ -379,7 +384,7 @@ def divider_deck(header, netlist, rail):
             for fine in FINES:
                 lines += [f"alter v{name} dc = {bit * rail:.6f}" for name, bit in _bits(code, fine).items()]
                 lines += ["op", "let ratio = v(tap) / v(vdd)", "let current = -i(vrail)",
-                          f'echo "divider {state} {code} fine {fine} ratio $&ratio current $&current"']
+                          f'echo "divider {state} {code} fine {fine} ratio $&ratio current $&current" >> {RATIOS}']
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -591,8 +596,10 @@ def run(folder, header, netlist, vdd, vref, corner):
     try:
         # The ratios are read at the target trip point, so that the switches sit as they do at the trip
         rail = TARGET
-        log = _simulate(folder, "divider", divider_deck(header, netlist, rail))
-        ratios, string_current = divider_ratios(log)
+        _simulate(folder, "divider", divider_deck(header, netlist, rail))
+        if not (folder / RATIOS).is_file():
+            raise ModelError(f"divider: ngspice wrote no {RATIOS}")
+        ratios, string_current = divider_ratios((folder / RATIOS).read_text(errors="replace"))
         for code in CODES:
             for state in STATES:
                 print(f"model: code {code} {state}, ratio at fine 0 to 3 "

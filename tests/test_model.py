@@ -74,6 +74,21 @@ def test_divider_log_with_a_ratio_twice_fails():
         model.divider_ratios(text + line + "\n")
 
 
+def test_divider_line_broken_by_a_note_fails():
+    text = (CASES / "model_divider_known.txt").read_text().replace(
+        "divider good 5 fine 2 ratio 0.564706", "divider good 5 fine 2 ratio 0.5Note: Starting dynamic gmin stepping")
+    with pytest.raises(model.ModelError, match="unreadable line 'divider good 5 fine 2 "):
+        model.divider_ratios(text)
+
+
+def test_divider_deck_writes_every_ratio_to_its_file():
+    lines = model.divider_deck("header.spice", "cells.spice", 1.08).splitlines()
+    writes = [line for line in lines if line.startswith("echo ")]
+    assert writes[0] == f'echo "Fujrel divider ratios" > {model.RATIOS}'
+    assert len(writes) == 65 and all(line.endswith(f" >> {model.RATIOS}") for line in writes[1:])
+    assert "XDIV vdd 0 force test_en trim4 trim3 trim2 trim1 trim0 bad tap fujrel_divider" in lines
+
+
 def test_ratio_names_keep_the_coarse_names_at_fine_zero():
     assert model.ratio_name("good", 4) == "good4"
     assert model.ratio_name("bad", 7, 0) == "bad7"
