@@ -241,3 +241,11 @@ Fix: layout/core.py points the temporary folder at a folder of its own for each 
 ## CI over its CPU budget
 Cause: the first clean-clone run of .ci/run with all six cells extracted (commit f3c73ad) took 28.7 minutes and 181.7 CPU-minutes on 8 cores, over the 180 CPU-minutes that a 2-core machine allows. `make cycle` ran the cycle bench of signoff/fujrel.toml at tt, which its rows run four times (the plain run, both ends of the rail and code 7), about 100 s each.
 Fix: `make cycle` runs the cycle bench of signoff/macro.toml, once at tt on the extraction of the whole macro, in about 1 minute. The next clean-clone run (commit 31e16cb) took 25.8 minutes and 166 CPU-minutes. A longer time step in the trip bench was tried and not taken: at tt the falling trip point read 1.078559 V with a largest step of 50 ns, 1.078560 V with 100 ns (as used) and 1.078604 to 1.078606 V with 200 to 500 ns, so a step of 200 ns would have saved about half of the bench's time for an error of 45 uV.
+
+## Fine switches sized for on-resistance alone
+Cause: the first fine switches (PMOS, w=5u l=0.13u ng=4) moved the trip of a fine code 0.35 mV from its unit-count value at tt and 0.42 mV at fast_hot, over the 0.2 mV allowed, because the two switches in series for fine 11 came to 740 ohm against a 14 kohm unit. Widening alone did not settle fast_hot: with w=600u the off switches' leakage at 85 C moved fine 00 by -1.1 mV and the figure rose to 1.13 mV, and a longer channel (l=0.2u, 0.3u) raised the on-resistance more than it cut the leakage.
+Fix: w=30u l=0.13u ng=6, near the least sum of the two effects. On the schematic the fine switches move a fine code by 0.065, 0.045 and 0.140 mV at tt, slow_cold and fast_hot (benches/blocks.toml divider_taps), and fine 00 stays within 0.06 mV of the 171-unit divider at every coarse code.
+
+## Trim search slower with a reset for every code
+Cause: the first fine search set each code with alterparam and reset, so ngspice read the netlist again and powered the monitor up for every ramp, and a sample took 240 s at tt on the schematic. Its narrow ramps also read 25 to 40 uV away from the trip bench's wide ramp at the same code.
+Fix: the trim levels are sources of their own (benches/stimulus.spice), and every ramp after mid code's runs in a slot of one transient that stops before the slot, alters the rail's and the trim sources' levels and resumes. A sample took 162 s, and the slot readings came within 5 uV of the trip bench's (code 3 with fine 00 and 11 at tt). The trip bench itself now stops after its falling ramp and places the rising ramp 20 to 75 mV above the measured fall, which gave the same trip points to the microvolt at tt and fast_hot at codes 4, 0 and 7 with fine 11, in 780 us in place of 1.04 ms.
