@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .trim import FINES, MID, ROOT, SLOW, TARGET, CODES, NetlistError, _circuit, best, fine_scale, nominal, read_string
+from .trim import CODES, FINES, MID, ROOT, SLOW, TARGET, _circuit, best, fine_scale, nominal, setup
 
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KEY = 0xA5C3
@@ -122,6 +122,17 @@ def _sweep_trip(name, start):
             f"let {name} = {name}_force - {FORCE_OFFSET}"]
 
 
+def _narrow_sweep(name, prediction, index, half, stop_at, sweep):
+    """Control lines that centre a narrow FORCE sweep on a predicted trip, run up to the next step and read it."""
+    return [f"let centre = {prediction} + {FORCE_OFFSET}",
+            f"let force_points[{index}] = centre + {half}",
+            f"let force_points[{index + 2}] = centre - {half}",
+            "alter @vforce[pwl] = force_points",
+            "delete all", f"stop when time > {stop_at - 8e-6:.7e}", "resume",
+            *_sweep_trip(name, sweep - 10e-6),
+            f"let offset = 1e6 * ({name} - {TARGET})", f'echo "{name}_offset_uv = $&offset"']
+
+
 def deck(header, netlist, vdd, string, cells):
     tck, tdi, levels = clock_and_data()
     force, windows = force_points()
@@ -168,13 +179,7 @@ def deck(header, netlist, vdd, string, cells):
               *_set_bits(1, levels, "$coarse", 0)]
     lines += ["let ratio = 1"] + [item for code in CODES for item in
                                   (f"if $coarse = {code}", f"let ratio = {ratios[code]:.8f}", "end")]
-    lines += ["let centre = first * ratio + %s" % FORCE_OFFSET,
-              f"let force_points[{windows['coarse']}] = centre + {COARSE_WINDOW}",
-              f"let force_points[{windows['coarse'] + 2}] = centre - {COARSE_WINDOW}",
-              "alter @vforce[pwl] = force_points",
-              "delete all", f"stop when time > {THIRD_KEY - 8e-6:.7e}", "resume",
-              *_sweep_trip("second", SECOND_SWEEP - 10e-6),
-              f"let offset = 1e6 * (second - {TARGET})", 'echo "second_offset_uv = $&offset"']
+    lines += _narrow_sweep("second", "first * ratio", windows["coarse"], COARSE_WINDOW, THIRD_KEY, SECOND_SWEEP)
 
     # choose the fine setting nearest the target by the ratios
     lines += ["let fine = 0", f"let miss = abs(second - {TARGET})"]
@@ -184,13 +189,7 @@ def deck(header, netlist, vdd, string, cells):
     lines += ["set fine = $&fine", 'echo "third_fine = $fine"', *_set_bits(2, levels, "$coarse", "$fine")]
     lines += ["let scale = 1"] + [item for fine in FINES for item in
                                   (f"if $fine = {fine}", f"let scale = {fine_scale(fine, string):.8f}", "end")]
-    lines += ["let centre = second * scale + %s" % FORCE_OFFSET,
-              f"let force_points[{windows['fine']}] = centre + {FINE_WINDOW}",
-              f"let force_points[{windows['fine'] + 2}] = centre - {FINE_WINDOW}",
-              "alter @vforce[pwl] = force_points",
-              "delete all", f"stop when time > {EXIT_KEY - 8e-6:.7e}", "resume",
-              *_sweep_trip("third", THIRD_SWEEP - 10e-6),
-              f"let offset = 1e6 * (third - {TARGET})", 'echo "third_offset_uv = $&offset"']
+    lines += _narrow_sweep("third", "second * scale", windows["fine"], FINE_WINDOW, EXIT_KEY, THIRD_SWEEP)
 
     # keep the measured code nearest the target, and blow its fuses before the exit
     lines += [f"set best_code = {MID}", "set best_fine = 0", "let chosen = first",
@@ -274,17 +273,10 @@ def read_log(log, string):
 
 
 def main():
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"tester: the signoff environment is incomplete ({error})", file=sys.stderr)
+    found = setup("tester")
+    if found is None:
         return 2
-    try:
-        string = read_string()
-    except NetlistError as error:
-        print(f"tester: {error}", file=sys.stderr)
-        return 2
+    header, netlist, folder, vdd, string = found
     cells = Path(os.environ.get("PDK_ROOT", "")) / STANDARD_CELLS
     if not cells.is_file():
         print(f"tester: {cells}: no such netlist of the kit's standard cells", file=sys.stderr)

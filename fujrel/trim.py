@@ -440,18 +440,28 @@ def read_log(log, string):
     return trips, every, final, ends
 
 
-def main():
+def setup(bench):
+    """The signoff run's header, netlist, folder and rail, and the divider's string, or None once the bench has
+    said what is missing."""
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"trim: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 2
+        print(f"{bench}: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return None
     try:
         string = read_string()
     except NetlistError as error:
-        print(f"trim: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
+        return None
+    return header, netlist, folder, vdd, string
+
+
+def main():
+    found = setup("trim")
+    if found is None:
         return 2
+    header, netlist, folder, vdd, string = found
     print(f"trim: string of {string.units:g} units, code 0 taps {string.below:g}, segment {string.segment:g}, "
           f"fine units {string.fine[3]:g} and {string.fine[4]:g}", flush=True)
     path = Path(folder) / "trim.sp"
