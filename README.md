@@ -45,13 +45,13 @@ The budget is the plan's share at tt. The stack's share is its 0.40 uA and 0.03 
 
 ![The macro fujrel_top, rendered from its GDS by scripts/render_layout.py](doc/layout/fujrel_top.png)
 
-The macro measures 388.9 um by 186.5 um (0.0725 mm2). layout/core.py draws the pair, the stack and the bias, and layout/divider.py, layout/schmitt.py and layout/delay.py draw the other three cells, each from the kit's PCells with straight tracks of its own. layout/macro.py places the six cells and joins them, and layout/lef.py writes the macro's LEF abstract from its drawn pins. `make gds` writes every cell and the macro to build/gds and the LEF to build/lef/fujrel_top.lef. scripts/render_layout.py renders the pictures in doc/layout from the GDS with the kit's layer colours.
+The macro measures 405.8 um by 186.5 um (0.0757 mm2). layout/core.py draws the pair, the stack and the bias, and layout/divider.py, layout/schmitt.py and layout/delay.py draw the other three cells, each from the kit's PCells with straight tracks of its own. layout/macro.py places the six cells and joins them, and layout/lef.py writes the macro's LEF abstract from its drawn pins. `make gds` writes every cell and the macro to build/gds and the LEF to build/lef/fujrel_top.lef. scripts/render_layout.py renders the pictures in doc/layout from the GDS with the kit's layer colours.
 
-The divider, the Schmitt trigger and the delay stand mirrored in the left column with their ports facing one channel of Metal3 trunks, and the pair and the stack face the same channel from the right, so that TAP, OUT2 and BAD stay short. The bias has a channel of its own. Metal4 tracks run from each trunk to its ports and join the two channels under the cells, and VDD and VSS run as 2 um trunks and tracks. In the shared channel the rails lie between the digital trunks (BAD, TRIM2..0, TEST_EN, NRST, TOUT) and the analog ones (TAP, VREF). The analog pins (VREF, FORCE) are on the south edge, and the digital pins and the supplies on the north edge.
+The divider, the Schmitt trigger and the delay stand mirrored in the left column with their ports facing one channel of Metal3 trunks, and the pair and the stack face the same channel from the right, so that TAP, OUT2 and BAD stay short. The bias has a channel of its own. Metal4 tracks run from each trunk to its ports and join the two channels under the cells, and VDD and VSS run as 2 um trunks and tracks. In the shared channel the rails lie between the digital trunks (BAD, TRIM4..0, TEST_EN, NRST, TOUT) and the analog ones (TAP, VREF). The analog pins (VREF, FORCE) are on the south edge, and the digital pins and the supplies on the north edge.
 
 | Cell | Size | Matching and placement |
 |---|---|---|
-| divider | 101.0 x 81.9 um | 171 rhigh units in three rows of 57 at a 1.4 um pitch, a dummy at each end of every row, the hysteresis segment and the tap units inside the middle row, each tap gate above its unit, the VDD and FORCE switches side by side in one orientation |
+| divider | 115.3 x 81.9 um | 174 rhigh units in three rows of 58 at a 1.4 um pitch, a dummy at each end of every row, the hysteresis segment and the tap units inside the middle row, each tap gate above its unit, the fine trim at the end of the top row (each half unit a pair of neighbours, then the TRIM4 unit) with its two switches and their inverters beside it, the VDD and FORCE switches side by side in one orientation |
 | pair | 104.7 x 70.0 um | input pair and cascodes, mirror and self-cascodes in common-centroid rows with dummies at both ends |
 | stack | 101.2 x 96.9 um | M3, M1 and M2 one above the other, the sense PMOS over their NMOS fold with MID and the sense nets rising among their devices, Cf with its rsil (four units of 25 um, a dummy at each end) under the fold |
 | bias | 136.6 x 158.5 um | the 1 to 4 pair as a centroid row (dummy, A A B A A, dummy), 18 rppd units in one row with a dummy at each end |

@@ -234,6 +234,10 @@ Fix: Metal2 fills the track between vias closer than 0.8 um.
 Cause: the S7 riser landed 0.13 um from SELB3's riser, and the script's own spacing check stopped the build.
 Fix: the SELB risers of codes 3 to 7 rise at a clear x.
 
+## Divider risers too close after the fine trim
+Cause: the fine switches and their inverters widened the start of the PMOS row by 12.3 um, and with the array moved by as much to keep each tap unit under its gate, the S7 riser landed 0.67 um from SELB3's riser, under the script's 0.7 um spacing, so the build stopped.
+Fix: the array stands 0.35 um further right (ARRAY_LEAD of 7.1 um from the first tap gate), which leaves S170's riser 0.95 um from TEST_ENB's.
+
 ## Layout builds at once removed each other's kit files
 Cause: the kit's PCell library preprocesses each of its modules into the temporary folder under a fixed name (/tmp/bondpad_code_pre.py, say) and deletes it after loading. The sign-off builds the GDS of its two divider faults in two copies at once, and one build deleted a file that the other was loading, so the hysteresis_segment_top build stopped with FileNotFoundError and its fault counted as uncaught. Six layout/delay.py runs at once failed three times in six before the fix.
 Fix: layout/core.py points the temporary folder at a folder of its own for each build before it loads the library, and removes it on exit. Six runs at once then all passed.
