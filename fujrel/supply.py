@@ -18,7 +18,7 @@ FIGURES = ("idle_ua", "bad_ua", "test_ua", "force_ua")
 
 # released until 150 us, 1.0 V until 250 us, test mode from 260 us with FORCE below the trip from 300 us
 # FORCE holds 0 V until the tester drives it to the supply just before test mode.
-STIMULUS = """.param trim2=1 trim1=0 trim0=0
+STIMULUS = """.param trim4=0 trim3=0 trim2=1 trim1=0 trim0=0
 Vrail rail 0 PWL(0 0 10u {vdd} 150u {vdd} 151u 1.0 250u 1.0 251u {vdd})
 Vtest test_level 0 PWL(0 0 260u 0 261u 1)
 Vforce force_source 0 PWL(0 0 259u 0 260u {vdd} 300u {vdd} 301u 1.0)
