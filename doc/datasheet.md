@@ -139,7 +139,7 @@ The records that are too long for the sign-off run use the model and are kept in
 | Record | Result |
 |---|---|
 | runs/model_noise.txt | a 250 V/s ramp through the trip point with the noise bench's rail noise added as a seeded waveform, 20 seeds a corner: two BAD and two NRST edges in every run at 1 and 30 times the noise; at 100 times, one of the 20 runs at tt and two at fast_hot gave four NRST edges at release, because the model's release threshold follows the noisy rail unfiltered |
-| runs/model_temp.txt | every code's falling and rising trip point from -20 to 85 C, with the parameters extracted at each temperature; code 4 moves by 2.1 mV |
+| runs/model_temp.txt | the falling and rising trip points of all 32 codes from -20 to 85 C, with the parameters extracted at each temperature, on the schematics. The codes fall in order at every temperature, 1.6 to 3.3 mV apart at 27 C. A 27 C trim picks coarse 4 with fine 0, whose error from 1.080 V runs from -0.70 mV at -20 C to -2.67 mV at 85 C |
 | runs/model_immunity.txt | the least depth of a rail dip below the falling trip point that asserts NRST, against the dip's length from 0.1 to 100 us, with three lengths run on transistors beside it |
 
 In the immunity record (runs/model_immunity.txt), a dip shorter than 0.5 us must be deeper than 300 mV to assert NRST, a 2 us dip about 20 mV, and a dip longer than 20 us asserts it at any depth. At 1 us the model needs 104 mV where the transistors need 62 to 74 mV, because the model leaves out the rail's coupling into the comparator.
