@@ -19,7 +19,7 @@ Vrail rail 0 PWL(0 0 10u {vdd} 150u {vdd}
 
 .control
 save v(vdd) v(nrst)
-tran 20n 1440u 0 100n
+tran 20n 1440u 0 1u
 
 * peak of NRST at each level, as a share of that level
 let errors = 0

@@ -16,7 +16,7 @@ Vforce force_source 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(nrst) v(xdut.bad) v(xdut.xcore.xbias.rs) v(xdut.bias_ok) v(xdut.xdelay.cap)
-tran 20n 752u 0 100n
+tran 20n 752u 0 1u
 wrdata cycle.txt v(vdd) v(nrst) v(xdut.bad) v(xdut.xcore.xbias.rs) v(xdut.bias_ok) v(xdut.xdelay.cap)
 .endc
 .end

@@ -12,7 +12,7 @@ Vrail rail 0 PWL(0 0 10u {vdd} 250u {vdd} 251u 1.0 351u 1.0)
 
 .control
 save v(vdd) v(xdut.bad) v(xdut.xcore.xstack.mid)
-tran 20n 351u 0 100n
+tran 20n 351u 0 1u
 
 * judge the last 20 us of each hold
 foreach hold 1 2

@@ -13,7 +13,7 @@ Vforce force_source 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(nrst) v(xdut.bad) v(xdut.xcore.xbias.rs) v(xdut.bias_ok) v(xdut.xdelay.cap)
-tran 50n 1442u 0 200n
+tran 50n 1442u 0 1u
 wrdata slowramp.txt v(vdd) v(nrst) v(xdut.bad) v(xdut.xcore.xbias.rs) v(xdut.bias_ok) v(xdut.xdelay.cap)
 .endc
 .end

@@ -31,7 +31,7 @@ compose lengths values 16 0
 source $ROOT/benches/key_bursts.ngs
 
 save v(vdd) v(nrst) v(half) v(test_en) v(xdut.xdelay.cap)
-tran 20n 360u 0 100n
+tran 20n 360u 0 1u
 
 * read nRST from a 0.4 V rail up to the earliest allowed release, first ramp
 meas tran first_low when v(vdd)=0.4 rise=1

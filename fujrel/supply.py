@@ -92,7 +92,7 @@ def deck(header, netlist, found):
              f".include {ROOT / 'benches' / 'stimulus.spice'}", STIMULUS]
     lines += [" ".join([instance, *nets, child]) for instance, child, nets in found]
     lines += [f".probe I({instance},1)" for instance, _, _ in found]
-    lines += [".control", "tran 20n 400u 0 100n",
+    lines += [".control", "tran 20n 400u 0 1u",
               "meas tran idle avg i(Vrail) from=140u to=150u",
               "meas tran held avg i(Vrail) from=240u to=250u",
               "meas tran tested avg i(Vrail) from=390u to=400u",

@@ -253,3 +253,8 @@ Fix: w=30u l=0.13u ng=6, near the least sum of the two effects. On the schematic
 ## Trim search slower with a reset for every code
 Cause: the first fine search set each code with alterparam and reset, so ngspice read the netlist again and powered the monitor up for every ramp, and a sample took 240 s at tt on the schematic. Its narrow ramps also read 25 to 40 uV away from the trip bench's wide ramp at the same code.
 Fix: the trim levels are sources of their own (benches/stimulus.spice), and every ramp after mid code's runs in a slot of one transient that stops before the slot, alters the rail's and the trim sources' levels and resumes. A sample took 162 s, and the slot readings came within 5 uV of the trip bench's (code 3 with fine 00 and 11 at tt). The trip bench itself now stops after its falling ramp and places the rising ramp 20 to 75 mV above the measured fall, which gave the same trip points to the microvolt at tt and fast_hot at codes 4, 0 and 7 with fine 11, in 780 us in place of 1.04 ms.
+
+## CI twice its time with the fine trim
+Cause: the first CI run with the fine trim took 66 minutes. Every transient bench capped its time step at 100 ns, so a 1 ms run took at least 10,000 steps, each a full solve of the extracted monitor, and the fine trim added a search of about six codes and two temperatures a sample and a third sweep to the tester procedure.
+Fix: the largest step is 1 us in every transient bench of the monitor (the model bench's step and delay runs stay at 100 ns), and every configuration solves with KLU (`klu` in the [spice] options). KLU gave the same trip points to the microvolt. Against 100 ns on the extracted monitor at tt (the work tree's sign-off run of commit 6ea01d2 and `signoff sim signoff/fujrel.toml ... --corner tt --samples 2` after the change), the trip bench moved fall_v by +1, +42 and -1 uV and hyst_mv by -4, -50 and -30 uV (nominal and samples 1 and 2), the trim search's fine_error_mv by +43 and -25 uV, the tester's error_mv by +12 uV, the cycle's release by under 0.01 us, and the supply currents by under 0.02 %. A trip run at tt took 60 s of CPU in place of 175 s. A largest step of 3 us moved fall_v by +55 uV, so 1 us was kept.
+
