@@ -4,7 +4,7 @@ Fujrel watches the 1.2 V core rail of a battery-powered wearable on IHP SG13G2 a
 
 ## Operation
 
-A tapped rhigh divider scales the rail to its tap, and the comparator compares the tap with the 0.6 V reference. The divider has 171 equal units, and the eight trim codes tap it 91 to 98 units above VSS, so code 4 trips at 0.6 x 171 / 95 = 1.080 V. While the rail is bad the bottom seven units are bypassed, which raises the tap's ratio and sets the hysteresis.
+A tapped rhigh divider scales the rail to its tap, and the comparator compares the tap with the 0.6 V reference. The divider has 171 equal units at blank fuses, and the eight coarse codes (TRIM2..0) tap it 91 to 98 units above VSS, so code 4 trips at 0.6 x 171 / 95 = 1.080 V. Two fine bits shorten the string at its top, TRIM3 by half a unit and TRIM4 by one unit, so the four fine settings leave 171, 170.5, 170 and 169.5 units and lower the trip point by about 3.2 mV a step (half a unit in 171). The 32 codes together step the trip point by 1.6 to 3.3 mV between neighbours. While the rail is bad the bottom seven units are bypassed, which raises the tap's ratio and sets the hysteresis.
 
 The comparator is an NMOS differential pair with a mirror load, followed by a stacked three-transistor gain stage after the "three-transistor" high-gain amplifier in SSCS Circuit Analysis and Design Contest: The Winners of the 2022 Edition (IEEE Solid-State Circuits Magazine). Its two stacked NMOS devices share their gate, and a slow dc-control loop sets their midpoint through an injector, so that both amplify in one branch. A Schmitt trigger squares the stage's output into BAD.
 
@@ -113,7 +113,16 @@ The supply run of `make datasheet-runs` at tt on the circuits of commit d06c8c2,
 
 ## Trim and test mode
 
-Outside test mode the trim code is TRIM_FUSE xor 100, so blank fuses select code 4 and a part that needs no trim needs no fuse. To trim a part, you measure its falling trip point at code 4 in test mode, choose the code whose trip point lies nearest 1.080 V, and blow TRIM_FUSE = code xor 100. doc/tester_procedure.md gives the sequence and its timing.
+Outside test mode the coarse code on TRIM2..0 is TRIM_FUSE[2:0] xor 100 and the fine setting on TRIM4..3 is TRIM_FUSE[4:3], so blank fuses select coarse code 4 with fine 00, and a part that needs no trim needs no fuse. To trim a part, you measure its falling trip point at coarse code 4 in test mode, predict every code's trip point from it by the divider's unit counts, measure the coarse code whose trip point lies just above 1.080 V, then the fine setting that brings that measurement nearest 1.080 V, and blow the measured code nearest 1.080 V: TRIM_FUSE[2:0] = coarse xor 100 and TRIM_FUSE[4:3] = fine. doc/tester_procedure.md gives the sequence, the ratios and the timing.
+
+| Fine setting (TRIM4, TRIM3) | Units in the string | Trip point against fine 00 |
+|---|---|---|
+| 00 | 171 | 1 |
+| 01 | 170.5 | 0.99708 |
+| 10 | 170 | 0.99415 |
+| 11 | 169.5 | 0.99123 |
+
+Taken in falling order (coarse code, then fine setting), the 32 codes lie 1.6 to 3.3 mV apart by the ratios: three fine steps of about 3.2 mV, then the rest of the 10.9 to 12.4 mV coarse step. By the ratios alone the nearest code is within 1.7 mV of 1.080 V; the units' mismatch and the comparator's drift over temperature add to that.
 
 Test mode is entered by shifting the 16-bit key 0xA5C3 into TDI, least significant bit first, on rising edges of TCK. The five bits that follow the key, again least significant first, set the trim code used in test mode. They are the three coarse bits (TRIM0 first), then TRIM3 and TRIM4. The code stays at coarse code 4 with both fine bits clear until all five have arrived, and the five bits are applied together on the rising TCK edge of the fifth, so the divider never sees an intermediate code. Shifting the key again in test mode keeps the present code until five new bits have arrived. Test mode ends when you shift the key's complement (0x5A3C), or when NRST goes low.
 
