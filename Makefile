@@ -121,16 +121,16 @@ blocks:
 # Runs behind the datasheet's plots, outside CI, each in its own folder under build/datasheet
 DATASHEET_JOBS ?= 2
 datasheet-runs: $(SIGNOFF_INPUTS)
-	signoff sim signoff/fujrel.toml trip --corner tt --samples 0 --at trim2=0,1 --at trim1=0,1 --at trim0=0,1 -j $(DATASHEET_JOBS) --out build/datasheet/trip_codes
+	signoff sim signoff/fujrel.toml trip --corner tt --samples 0 --at trim4=0,1 --at trim3=0,1 --at trim2=0,1 --at trim1=0,1 --at trim0=0,1 -j $(DATASHEET_JOBS) --out build/datasheet/trip_codes
 	signoff sim signoff/fujrel.toml trip --corner tt --samples 0 --at temp=-20,10,27,55,85 -j $(DATASHEET_JOBS) --out build/datasheet/trip_temperature
 	signoff sim signoff/fujrel.toml cycle --corner tt,slow_cold,fast_hot --at vdd=1.2,1.26,1.32 -j $(DATASHEET_JOBS) --out build/datasheet/release_rail
 	signoff sim signoff/fujrel.toml supply --corner tt,slow_cold,fast_hot --at vdd=1.2,1.26,1.32 -j $(DATASHEET_JOBS) --out build/datasheet/supply_rail
 	signoff sim signoff/fujrel.toml noise --corner tt,slow_cold,fast_hot -j $(DATASHEET_JOBS) --out build/datasheet/noise
 	signoff sim signoff/fujrel.toml loop --corner tt,slow_cold,fast_hot -j $(DATASHEET_JOBS) --out build/datasheet/loop
 
-# Datasheet plots from those runs and the model's immunity record
+# Datasheet plots from those runs, the runs of make trim-corners and the model's immunity record
 datasheet: $(STAMP)
-	$(PYTHON) scripts/plot_datasheet.py build/datasheet runs/model_immunity.txt doc
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet build/trim_corners runs/model_immunity.txt doc
 
 # Test-mode logic in Icarus, and through the stock flow into build/logic/flow
 .PHONY: logic flow

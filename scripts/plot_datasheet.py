@@ -85,18 +85,41 @@ def save(fig, output, name):
 def trip_codes(folder, output):
     codes = {}
     for corner, settings, figures in runs(folder / "trip_codes", "trip"):
-        code = 4 * round(settings["trim2"]) + 2 * round(settings["trim1"]) + round(settings["trim0"])
-        codes[code] = (figures["fall_v"][0], figures["rise_v"][0])
-    if sorted(codes) != list(range(8)):
+        coarse = 4 * round(settings["trim2"]) + 2 * round(settings["trim1"]) + round(settings["trim0"])
+        fine = 2 * round(settings.get("trim4", 0)) + round(settings.get("trim3", 0))
+        codes[4 * coarse + fine] = (figures["fall_v"][0], figures["rise_v"][0])
+    if sorted(codes) != list(range(32)):
         raise SystemExit("plot_datasheet: the trim run lacks a code")
-    code = np.arange(8)
+    code = np.arange(32)
     falling, rising = np.array([codes[index] for index in code]).T
-    fig, axis = figure("Trip points against trim code, tt", "trim code", "rail (V)")
-    axis.plot(code, rising, "o-", color="C3", label="rising")
-    axis.plot(code, falling, "o-", color="C0", label="falling")
+    fig, axis = figure("Trip points against trim code, tt", "coarse code, with its four fine settings", "rail (V)")
+    axis.plot(code / 4, rising, ".-", color="C3", label="rising")
+    axis.plot(code / 4, falling, ".-", color="C0", label="falling")
     axis.axhline(1.08, color="k", lw=0.6, ls="--")
+    axis.set_xticks(range(8))
     axis.legend()
     save(fig, output, "trip_codes.png")
+
+
+def trim_temperature(folder, output):
+    """Trimmed error at -20, 27 and 85 C of each sample of make trim-corners, with the code found at 27 C."""
+    names = ("fine_error_cold_mv", "fine_error_mv", "fine_error_hot_mv")
+    fig, axis = figure("Trimmed falling trip point less 1.080 V", "temperature (C)", "error (mV)")
+    drawn = set()
+    for log in sorted(Path(folder).glob("*/spec/trim/*/command.log")):
+        corner = next((name for name in CORNERS if log.parent.name.startswith(name + "_")), None)
+        printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+        if corner is None or any(name not in printed for name in names):
+            raise SystemExit(f"plot_datasheet: {log} is no complete trim run")
+        axis.plot([-20, 27, 85], [float(printed[name]) for name in names], "o-", color=STYLE[corner], ms=3, lw=0.8,
+                  label=None if corner in drawn else corner)
+        drawn.add(corner)
+    if not drawn:
+        raise SystemExit(f"plot_datasheet: no trim run in {folder}, run make trim-corners first")
+    for limit in (-3.8, 3.8):
+        axis.axhline(limit, color="k", lw=0.6, ls="--")
+    axis.legend()
+    save(fig, output, "trim_temperature.png")
 
 
 def corner_lines(axis, found, figure_name, setting, scale=1.0, offset=0.0):
@@ -184,11 +207,12 @@ def immunity(record, output):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        raise SystemExit("usage: plot_datasheet.py RUNS_FOLDER IMMUNITY_RECORD OUTPUT_FOLDER")
-    folder, record, output = Path(arguments[0]), arguments[1], arguments[2]
+    if len(arguments) != 4:
+        raise SystemExit("usage: plot_datasheet.py RUNS_FOLDER TRIM_FOLDER IMMUNITY_RECORD OUTPUT_FOLDER")
+    folder, trim_folder, record, output = Path(arguments[0]), arguments[1], arguments[2], arguments[3]
     Path(output).mkdir(parents=True, exist_ok=True)
     trip_codes(folder, output)
+    trim_temperature(trim_folder, output)
     trip_temperature(folder, output)
     release_rail(folder, output)
     supply_rail(folder, output)
