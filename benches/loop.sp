@@ -34,8 +34,7 @@ XSCHMITT vdd 0 out2 test_en schmitt_bad tout fujrel_schmitt
 Cschmitt_bad schmitt_bad 0 10f
 Ctout tout 0 1p
 
-* Solve with Sparse in place of the configuration's KLU, because the AC loop gain read 97.5 deg against 94.1 deg at tt with KLU, and took seven times as long
-.option method=gear reltol=1e-4 sparse
+.option method=gear reltol=1e-4
 
 .control
 save vdd out2 xstack.mid gate3

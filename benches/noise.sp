@@ -26,8 +26,7 @@ XSCHMITT vdd 0 out2 test_en schmitt_bad tout fujrel_schmitt
 Cschmitt_bad schmitt_bad 0 10f
 Ctout tout 0 1p
 
-* Solve with Sparse in place of the configuration's KLU, because ngspice's .noise gave no output noise with KLU
-.option method=gear reltol=1e-4 sparse
+.option method=gear reltol=1e-4
 
 .control
 save vdd out2 tap xcore.gate3 xcore.xstack.mid
