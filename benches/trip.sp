@@ -29,7 +29,7 @@ save v(vdd) v(xdut.bad) v(half)
 
 * run the falling part and read its trip
 stop when time > 490u
-tran 20n 780u 90u 1u
+tran 20n 780u 90u 100n
 meas tran fall_decision when v(xdut.bad)=v(half) rise=1 td=100u
 meas tran fall_seen find v(vdd) at=$&fall_decision
 

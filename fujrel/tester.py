@@ -163,7 +163,7 @@ def deck(header, netlist, vdd, string, cells):
         + " ".join(f"v(trim{bit})" for bit in range(5)),
 
         # run to the end of the first sweep
-        f"stop when time > {SECOND_KEY - 8e-6:.7e}", f"tran 20n {END:.7e} 0 1u",
+        f"stop when time > {SECOND_KEY - 8e-6:.7e}", f"tran 20n {END:.7e} 0 100n",
         f"compose tdi_points values {_pwl(tdi)}",
         f"compose force_points values {_pwl(force)}",
         f"compose rail_points values {_pwl(rail)}",

@@ -361,7 +361,7 @@ def deck(header, netlist, vdd, string):
     ]
 
     # Measure mid code across the untrimmed window, then stop before the first slot
-    lines += [f"stop when time > {begin:.6e}", f"tran 20n {end:.6e} 0 1u",
+    lines += [f"stop when time > {begin:.6e}", f"tran 20n {end:.6e} 0 100n",
               f"compose rail_points values {values}", "let from = 40u",
               *_report(f"code {MID}", MID, 0), f'set offset_{MID} = "$&offset"', f"set measured_{MID} = 1"]
 
@@ -402,7 +402,7 @@ def deck(header, netlist, vdd, string):
                   f"let ends_points[9] = {TARGET} + 1e-6 * $best_offset + {DRIFT}",
                   f"let ends_points[11] = {TARGET} + 1e-6 * $best_offset - {DRIFT}",
                   "alter @vrail[pwl] = ends_points", f"option temp={temperature}",
-                  f"tran 20n {60e-6 + span:.6e} 0 1u", "let from = 40u",
+                  f"tran 20n {60e-6 + span:.6e} 0 100n", "let from = 40u",
                   "meas tran decision when v(xdut.bad)=v(half) rise=1 td=$&from",
                   "meas tran trip find v(vdd) at=$&decision",
                   f"let offset = 1e6 * (trip - {TARGET})",
