@@ -286,3 +286,47 @@ benches/balance.ngs whose mid-rail window is zero, every offset printed "OUT2
 is off mid-rail", the print of rail_op_v failed, and every run gave no value,
 although the deck went on to print a phase margin. In both cases the loop rows
 were reported as not measured.
+
+Review of the macro and the modes
+---------------------------------
+
+The revised plan for the macro and the two modes was read before they were built,
+with hand estimates and no simulations. The rows below are the findings on the
+macro and the fine trim. The findings on the long release delay (a leaking charge
+current that never releases, the slow threshold crossing, the rule for a change of
+the delay setting, and the tester's wait for NRST) belong to a mode that is not
+built yet, and stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A half step cannot reach +/-3.8 mV over temperature: with steps of 5.2
+       to 6.3 mV, quantisation alone leaves about 3.2 mV, and the drift over
+       -20 to 85 C, the spread of a predicted code and the FORCE offset bring
+       the worst case to about 6 mV.
+     - serious
+     - Two fine bits short half a unit and one unit at the top of the string,
+       for steps of 1.5 to 3.3 mV by the ratios; blank fine fuses keep the
+       171-unit string. The tester procedure subtracts the FORCE offset and
+       measures the codes that it chooses.
+     - trim_fine_error, trim_fine_error_cold and trim_fine_error_hot (tt, ten
+       samples); tester_final_error and tester_final_error_mismatch;
+       divider_taps (step_min, step_max, fine_switch); make trim-corners
+   * - BAD's power-up capacitor was sized without BAD's wire, which in the
+       macro runs to the divider and the delay.
+     - minor
+     - The power cycle runs on the extraction of the whole macro.
+     - macro_release and macro_low_ramp in signoff/macro.toml
+   * - CI had about 30 CPU-minutes of headroom, and the fine trim adds more
+       codes to search.
+     - minor
+     - The trim search simulates the coarse codes near 1.080 V and then only
+       the fine settings of the chosen one, each in a slot of one transient.
+       The transient benches take a largest step of 1 us.
+     - open: CI stays over its budget, listed in signoff/pending with its
+       attempts

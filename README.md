@@ -15,15 +15,15 @@ The comparator amplifies with a stacked three-transistor gain stage and its dc-c
  │ mux, hysteresis and │      │ mirror   │      │ + loop   │      │         ├─► TOUT (test mode)
  │ force switches      │◄──── BAD (hysteresis) ─────────────────────────────┘      └──▲────▲──┘
  └───▲───────────▲─────┘      └────▲─────┘      └────▲─────┘                      BIAS_OK  │
-     │TRIM[2:0]  │TEST_EN          └──── NBIAS, PBIAS from bias (beta multiplier) ─┴───────┘
+     │TRIM[4:0]  │TEST_EN          └──── NBIAS, PBIAS from bias (beta multiplier) ─┴───────┘
  ┌───┴───────────┴─────┐
- │ test logic (SV)     │◄── TCK, TDI, TRIM_FUSE[2:0], and NRST as its reset
+ │ test logic (SV)     │◄── TCK, TDI, TRIM_FUSE[4:0], and NRST as its reset
  └─────────────────────┘
 ```
 
 The comparator core is the pair, the stack and the bias (circuits/fujrel_core.spice). The top (circuits/fujrel_top.spice) adds the divider, the Schmitt trigger and the release delay. Each leaf block is one file in circuits/, the test-mode logic is rtl/fujrel_test.sv, and the model is model/fujrel.va. Every block is drawn, and the six cells are placed as one macro, fujrel_top, with its pins at its edge, a LEF abstract and an xschem symbol (circuits/fujrel_top.sym). Every simulation of the monitor runs on the extracted layouts.
 
-The divider is 171 equal rhigh units of 14.0 kohm. Codes 0 to 7 tap 91 to 98 units above VSS, so code 4 falls at 0.6 x 171 / 95 = 1.080 V, and the bottom 7 units, bypassed while BAD, give 34 to 44 mV of hysteresis by the ratios. The eight codes bring any untrimmed trip point from 1.04 to 1.12 V within 5.9 mV of 1.080 V by the ratios (tests/test_trim.py).
+The divider is 171 equal rhigh units of 14.0 kohm at blank fuses. Coarse codes 0 to 7 (TRIM2..0) tap 91 to 98 units above VSS, so code 4 falls at 0.6 x 171 / 95 = 1.080 V, and the bottom 7 units, bypassed while BAD, give 34 to 44 mV of hysteresis by the ratios. Two fine bits short half a unit (TRIM3) and one unit (TRIM4) at the top of the string, through PMOS switches, so the 32 codes step the falling trip point by 1.5 to 3.3 mV by the ratios. The eight coarse codes bring any untrimmed trip point from 1.04 to 1.12 V within 5.9 mV of 1.080 V by the ratios, and the 32 codes within 1.6 mV (tests/test_trim.py).
 
 ## Current budget
 
@@ -166,11 +166,11 @@ Without mismatch the trip points moved by 0.03 to 0.23 mV. The 1 Tohm shunts at 
 | VREF | analog in | 0.6 V reference through 10 kohm, which follows VDD until it reaches 0.6 V |
 | FORCE | analog in | divider input in test mode; the tester senses the pin's voltage |
 | TCK, TDI | digital in | test-mode key clock and data, tied low in the application |
-| TRIM_FUSE[2:0] | digital in | trim fuses; the code is TRIM_FUSE xor 100, so blank fuses select mid code 4 (1.080 V), and higher codes lower the trip point by 10.9 to 12.4 mV a step |
+| TRIM_FUSE[4:0] | digital in | trim fuses; the coarse code is TRIM_FUSE[2:0] xor 100 and the fine setting TRIM_FUSE[4:3], so blank fuses select coarse code 4 with fine 00 (1.080 V); higher coarse codes lower the trip point by 10.9 to 12.4 mV a step and each fine step by about 3.2 mV |
 | NRST | digital out | active-low reset, push-pull, 1 pF load |
 | TOUT | digital out | comparator decision in test mode (1 = rail good), low otherwise, 1 pF load |
 
-The test-mode logic drives the analog top's TEST_EN and TRIM2..0 through standard-cell buffers. The datasheet describes the key and the test mode.
+The test-mode logic drives the analog top's TEST_EN and TRIM4..0 through standard-cell buffers. The datasheet describes the key and the test mode.
 
 ## Use
 
@@ -189,17 +189,17 @@ The plot comes from `make cycle` in the clean-clone run of commit 31e16cb, on th
 
 ## Verification
 
-`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/, except the command benches model, logic, flow, trim and supply. Every simulation uses rshunt=1e12 (1 Tohm from every node to ground), because the extraction leaves each resistor body on a node of its own tied to ground through 1e15 ohm, and those nodes held the time step down (doc/design_notes.md). They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
+`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/, except the command benches model, logic, flow, trim, tester and supply. Every simulation uses rshunt=1e12 (1 Tohm from every node to ground), because the extraction leaves each resistor body on a node of its own tied to ground through 1e15 ohm, and those nodes held the time step down. They take a largest time step of 1 us (doc/design_notes.md). They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| trip | slow ramps down and up through the trip windows of one code, placed by the code's nominal trip point, measured by fujrel/trip.py | fall_v, rise_v, hyst_mv |
-| trim | the falling trip point at mid code, then at each code that mid code's trip scaled by the ratios puts within 12.5 mV (one step) of 1.080 V, in one ngspice process a sample, and the measured code nearest 1.080 V (fujrel/trim.py) | error_mv, code |
+| trip | a slow ramp down through the falling trip window of one code, placed by the code's nominal trip point, then a slow ramp up placed 20 to 75 mV above the fall that it measured, read by fujrel/trip.py | fall_v, rise_v, hyst_mv |
+| trim | the falling trip point at mid code, then at each coarse code that mid code's trip scaled by the ratios puts within 12.5 mV of 1.080 V, then at the fine settings of the coarse code just above 1.080 V that its trip puts within 3.5 mV, each in a slot of one transient a sample; the measured code nearest 1.080 V among the coarse codes (error_mv) and among all (fine_error_mv), and the latter at -20 and 85 C (fujrel/trim.py) | error_mv, code, fine_error_mv, fine_code, fine_error_cold_mv, fine_error_hot_mv |
 | noise | balance found by a DC sweep of the rail with the hysteresis held at GOOD, then .noise over 10 Hz to 1 MHz | rail_uv, dc_gain_db, gain_peak_db |
 | loop | loop gain of the dc-control loop at that balance, opened at M3's gate | pm_deg, crossover_hz |
 | cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, then a drop to 1.00 V and a 0.5 mV/us rise from 1.06 V that finds the rising trip point, measured by fujrel/cycle.py | rise_v, assert_us, release_us, decision_lag_us, nrst_peak_pct, bias_start_v, early_good_margin_mv, errors |
 | slowramp | 1 ms ramp from 0 V, then the same slow rise | rise_v, release_us, nrst_peak_pct, bias_start_v, early_good_margin_mv |
-| tester | the tester procedure with the logic co-simulated through d_cosim: power-up with the logic's test flag at 0, the key, code 4 and code 5 swept on FORCE at a 1.2 V supply, the exit, then a rail sweep read at the pin | error_mv, exit_edges, steps_failed, powerup_nrst_pct |
+| tester | the tester procedure with the logic co-simulated through d_cosim (fujrel/tester.py): power-up with the logic's test flag at 0, then at a 1.2 V supply the key and a FORCE sweep at coarse 4 with fine 00, the coarse code just above 1.080 V and the fine setting nearest it, each chosen by the ratios and swept on FORCE, the measured code nearest 1.080 V fused, the exit, then a rail sweep at the fused code | error_mv, final_error_mv, code, exit_edges, steps_failed, powerup_nrst_pct |
 | supply | supply current after release, held at 1.0 V, and in test mode below the trip, and each block's share, read by ngspice's .probe at each block's supply terminal after fujrel/supply.py has placed the blocks of the top and the core, as their netlists hold them, at the deck's top level | idle_ua, bad_ua, test_ua, idle_BLOCK_na, held_BLOCK_na |
 | brownout | rail held at 1.0 to 0.4 V in 0.1 V steps, each entered from the full rail | errors, nrst_peak_pct |
 | testdown | power-up with the logic's test flag at 1, the key, a power-down in test mode, then a second ramp, with the logic co-simulated | powerup_nrst_pct, nrst_peak_pct, cap_mv |

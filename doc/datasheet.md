@@ -4,7 +4,7 @@ Fujrel watches the 1.2 V core rail of a battery-powered wearable on IHP SG13G2 a
 
 ## Operation
 
-A tapped rhigh divider scales the rail to its tap, and the comparator compares the tap with the 0.6 V reference. The divider has 171 equal units at blank fuses, and the eight coarse codes (TRIM2..0) tap it 91 to 98 units above VSS, so code 4 trips at 0.6 x 171 / 95 = 1.080 V. Two fine bits shorten the string at its top, TRIM3 by half a unit and TRIM4 by one unit, so the four fine settings leave 171, 170.5, 170 and 169.5 units and lower the trip point by about 3.2 mV a step (half a unit in 171). The 32 codes together step the trip point by 1.6 to 3.3 mV between neighbours. While the rail is bad the bottom seven units are bypassed, which raises the tap's ratio and sets the hysteresis.
+A tapped rhigh divider scales the rail to its tap, and the comparator compares the tap with the 0.6 V reference. The divider has 171 equal units at blank fuses, and the eight coarse codes (TRIM2..0) tap it 91 to 98 units above VSS, so code 4 trips at 0.6 x 171 / 95 = 1.080 V. Two fine bits shorten the string at its top, TRIM3 by half a unit and TRIM4 by one unit, so the four fine settings leave 171, 170.5, 170 and 169.5 units and lower the trip point by about 3.2 mV a step (half a unit in 171). The 32 codes together step the trip point by 1.5 to 3.3 mV between neighbours by the ratios. While the rail is bad the bottom seven units are bypassed, which raises the tap's ratio and sets the hysteresis.
 
 The comparator is an NMOS differential pair with a mirror load, followed by a stacked three-transistor gain stage after the "three-transistor" high-gain amplifier in SSCS Circuit Analysis and Design Contest: The Winners of the 2022 Edition (IEEE Solid-State Circuits Magazine). Its two stacked NMOS devices share their gate, and a slow dc-control loop sets their midpoint through an injector, so that both amplify in one branch. A Schmitt trigger squares the stage's output into BAD.
 
@@ -122,7 +122,21 @@ Outside test mode the coarse code on TRIM2..0 is TRIM_FUSE[2:0] xor 100 and the 
 | 10 | 170 | 0.99415 |
 | 11 | 169.5 | 0.99123 |
 
-Taken in falling order (coarse code, then fine setting), the 32 codes lie 1.6 to 3.3 mV apart by the ratios: three fine steps of about 3.2 mV, then the rest of the 10.9 to 12.4 mV coarse step. By the ratios alone the nearest code is within 1.7 mV of 1.080 V; the units' mismatch and the comparator's drift over temperature add to that.
+Taken in falling order (coarse code, then fine setting), the 32 codes lie 1.5 to 3.3 mV apart by the ratios: three fine steps of about 3.2 mV, then the rest of the 10.9 to 12.4 mV coarse step. By the ratios alone the nearest code is within 1.6 mV of 1.080 V for any untrimmed trip point from 1.04 to 1.12 V; the units' mismatch and the comparator's drift over temperature add to that.
+
+The work tree's sign-off run of commit 6ea01d2, with all six cells extracted, gave these figures of the fine trim. The electrical characteristics above come from an earlier run and do not hold them yet.
+
+| Figure | Min | Max | Unit | Rows |
+|---|---|---|---|---|
+| Falling trip point after the coarse trim alone, less 1.080 V, tt, ten samples | -5.597 | 4.211 | mV | trip_fall_trimmed |
+| Falling trip point after the coarse and fine trim search, less 1.080 V, tt, ten samples | -1.279 | 1.177 | mV | trim_fine_error |
+| The same part and code at -20 C | -0.896 | 2.004 | mV | trim_fine_error_cold |
+| The same part and code at 85 C | -2.928 | 0.109 | mV | trim_fine_error_hot |
+| Rail trip point at the code that the tester procedure fused, less 1.080 V, three corners | -0.175 | 1.427 | mV | tester_final_error |
+| The same over ten samples at tt | -1.179 | 1.557 | mV | tester_final_error_mismatch |
+| Least and largest fall from one of the 32 codes to the next, drawn divider | 1.563 | 3.327 | mV | divider_step_min, divider_step_max |
+
+The step figures come from the drawn divider alone (signoff/core.toml, divider_taps) in the clean-clone CI run of commit bb6fbca, at tt, slow_cold and fast_hot. The trim at 27 C holds the trip point within the +/-3.8 mV goal at -20 and 85 C on every sample, and the largest drift is toward lower trip points at 85 C.
 
 Test mode is entered by shifting the 16-bit key 0xA5C3 into TDI, least significant bit first, on rising edges of TCK. The five bits that follow the key, again least significant first, set the trim code used in test mode. They are the three coarse bits (TRIM0 first), then TRIM3 and TRIM4. The code stays at coarse code 4 with both fine bits clear until all five have arrived, and the five bits are applied together on the rising TCK edge of the fifth, so the divider never sees an intermediate code. Shifting the key again in test mode keeps the present code until five new bits have arrived. Test mode ends when you shift the key's complement (0x5A3C), or when NRST goes low.
 
@@ -157,20 +171,22 @@ In the immunity record (runs/model_immunity.txt), a dip shorter than 0.5 us must
 
 ![The macro fujrel_top, rendered from its GDS by scripts/render_layout.py](layout/fujrel_top.png)
 
-The monitor is one macro, fujrel_top, of 388.95 um by 186.45 um (0.0725 mm2) on Metal1 to TopMetal1, with its six cells placed by layout/macro.py. `make gds` builds its GDS (build/gds/fujrel_top.gds) and its LEF abstract (build/lef/fujrel_top.lef) from the layout scripts, and circuits/fujrel_top.sym is its xschem symbol, with the pins in the order of the subcircuit in circuits/fujrel_top.spice. Every pin is a 0.4 um wide Metal3 stub at the macro's edge (2 um for VDD and VSS), and x is the stub's centre from the macro's lower-left corner.
+The monitor is one macro, fujrel_top, of 405.75 um by 186.45 um (0.0757 mm2) on Metal1 to TopMetal1, with its six cells placed by layout/macro.py. `make gds` builds its GDS (build/gds/fujrel_top.gds) and its LEF abstract (build/lef/fujrel_top.lef) from the layout scripts, and circuits/fujrel_top.sym is its xschem symbol, with the pins in the order of the subcircuit in circuits/fujrel_top.spice. Every pin is a 0.4 um wide Metal3 stub at the macro's edge (2 um for VDD and VSS), and x is the stub's centre from the macro's lower-left corner.
 
 | Pin | Edge | x (um) | Direction |
 |---|---|---|---|
-| VREF | south | 124.95 | analog in |
-| FORCE | south | 116.55 | analog in |
-| TRIM2 | north | 104.55 | digital in |
-| TRIM1 | north | 105.75 | digital in |
-| TRIM0 | north | 106.95 | digital in |
-| TEST_EN | north | 108.15 | digital in |
-| TOUT | north | 110.55 | digital out |
-| NRST | north | 111.75 | digital out |
-| VSS | north | 118.65 | ground |
-| VDD | north | 121.65 | supply |
+| VREF | south | 141.75 | analog in |
+| FORCE | south | 133.35 | analog in |
+| TRIM4 | north | 118.95 | digital in |
+| TRIM3 | north | 120.15 | digital in |
+| TRIM2 | north | 121.35 | digital in |
+| TRIM1 | north | 122.55 | digital in |
+| TRIM0 | north | 123.75 | digital in |
+| TEST_EN | north | 124.95 | digital in |
+| TOUT | north | 127.35 | digital out |
+| NRST | north | 128.55 | digital out |
+| VSS | north | 135.45 | ground |
+| VDD | north | 138.45 | supply |
 
 To place the macro, read the LEF with the technology LEF of the PDK's OpenROAD platform and place it as a block (CLASS BLOCK, origin at the lower-left corner). The LEF obstructs Metal1, Metal2, Metal4, Metal5 and TopMetal1 over the whole macro and every Metal3 shape but the pin stubs, so route to the pins on Metal3 from outside the edge, and keep your own wiring off the macro. VREF and FORCE carry microamps and less into high-impedance nodes: route them away from switching lines. The macro's own VDD and VSS tracks are 2 um wide and carry 2.62 uA at the most (after release at fast_hot and 1.32 V, in the sign-off run of commit 31e16cb), so they drop nanovolts.
 
@@ -183,4 +199,4 @@ To place the macro, read the LEF with the technology LEF of the PDK's OpenROAD p
 | Schmitt trigger | ![Schmitt trigger](layout/fujrel_schmitt.png) |
 | delay | ![delay](layout/fujrel_delay.png) |
 
-The divider's 171 units lie in three rows of 57 with a dummy at each end of every row, with the hysteresis segment and the tap units inside the middle row and each tap gate above its unit. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, and the bias's 1 to 4 pair is a centroid row. In the stack, M3, M1 and M2 lie one above the other, and Cf with its rsil lies under the sense amplifier's fold. The delay's charge mirror is one row of four units between dummies, and its 1.6 pF capacitor lies over the logic rows with the clear switches under the edge of its plate. Every simulation of the monitor runs on the extracted cells, and the power cycle also runs on the extraction of the whole macro. The test-mode logic is placed and routed on its own by the PDK's stock OpenROAD flow (flow/), with no routing violation and a worst setup slack of 8.85 ns and hold slack of 0.134 ns at a 10 MHz TCK, over the slow and fast corners with a 5 % derate, in the sign-off run of commit 31e16cb.
+The divider's 174 units lie in three rows of 58 with a dummy at each end of every row, with the hysteresis segment and the tap units inside the middle row and each tap gate above its unit. The fine trim sits at the end of the top row: each half unit is a pair of neighbouring units in parallel, followed by the TRIM4 unit, with the two PMOS switches and their inverters beside them. The input pair and its cascodes sit in common-centroid rows with dummies at both ends, the mirror and its self-cascodes likewise, and the bias's 1 to 4 pair is a centroid row. In the stack, M3, M1 and M2 lie one above the other, and Cf with its rsil lies under the sense amplifier's fold. The delay's charge mirror is one row of four units between dummies, and its 1.6 pF capacitor lies over the logic rows with the clear switches under the edge of its plate. Every simulation of the monitor runs on the extracted cells, and the power cycle also runs on the extraction of the whole macro. The test-mode logic is placed and routed on its own by the PDK's stock OpenROAD flow (flow/), with no routing violation and a worst setup slack of 8.85 ns and hold slack of 0.134 ns at a 10 MHz TCK, over the slow and fast corners with a 5 % derate, in the sign-off run of commit 31e16cb.

@@ -1,8 +1,10 @@
 # Measuring and trimming the trip point on a tester
 
-Fujrel's falling trip point is set by the tap of a 171-unit rhigh divider, and a 3-bit trim code selects the tap. In test mode the divider is fed from the FORCE pin in place of VDD, the comparator's decision appears on TOUT, and BAD no longer resets the release delay, so NRST stays high. You can then sweep FORCE through the trip point while the chip's own supply stays at 1.2 V. The test-mode logic enters test mode on a 16-bit key shifted in on TCK and TDI, takes a trim code after the key, and leaves test mode on the key's complement. You measure the trip point at the mid code 4, compute the code that brings it nearest to 1.080 V, and blow that code into the trim fuses.
+Fujrel's falling trip point is set by the tap of a rhigh divider of 171 units at blank fuses. A 5-bit trim code selects it: three coarse bits choose the tap, and two fine bits shorten the string at its top by half a unit and by one unit. In test mode the divider is fed from the FORCE pin in place of VDD, the comparator's decision appears on TOUT, and BAD no longer resets the release delay, so NRST stays high. You can then sweep FORCE through the trip point while the chip's own supply stays at 1.2 V. The test-mode logic enters test mode on a 16-bit key shifted in on TCK and TDI, takes a trim code after the key, and leaves test mode on the key's complement.
 
-Every figure below comes from the tester bench, which runs this procedure on the whole monitor as transistors with the test-mode logic co-simulated in Icarus (`signoff sim signoff/fujrel.toml tester --corner CORNER` on the benches of commit 668d810, whose figures the sign-off run of commit 6342a26 repeated), or from the testdown bench or the divider's netlist where named. In both benches, the comparator core (pair, stack and bias) is simulated from its extracted layout and the other blocks from their schematics.
+You measure the trip point at coarse code 4 with fine 00, predict the coarse code just above 1.080 V by the divider's unit counts and measure it, then predict the fine setting nearest 1.080 V from that measurement and measure it too. Of the codes measured, the one nearest 1.080 V is blown into the trim fuses.
+
+Every figure below comes from the tester bench (fujrel/tester.py), which runs this procedure on the whole monitor with all six cells extracted and the test-mode logic co-simulated in Icarus, in the work tree's sign-off run of commit 6ea01d2 (`signoff run signoff/fujrel.toml`, every row met), whose tester bench is the one of this commit, or from the bench or netlist named.
 
 ## Pins
 
@@ -15,7 +17,7 @@ Every figure below comes from the tester bench, which runs this procedure on the
 | TOUT | digital out | 1 while FORCE reads good (above the trip point), 0 below it, low outside test mode |
 | NRST | digital out | low until release after power-up, then high through test mode and the exit |
 
-FORCE must be sensed at the pin. The divider draws about 0.5 uA from FORCE in test mode (171 units of 14.0 kohm at tt, from the divider's netlist), which drops 5 mV across a 10 kohm source such as the bench's.
+FORCE must be sensed at the pin. The divider draws about 0.43 uA from FORCE in test mode at tt (supply bench), which drops 4 mV across a 10 kohm source such as the bench's.
 
 ## Key and code
 
@@ -24,64 +26,86 @@ TDI changes on the falling edge of TCK and is taken on the rising edge. The benc
 | Sequence | Word | TDI bits in the order shifted |
 |---|---|---|
 | Key | 16'hA5C3 | 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1 |
-| Code c, after the key | c | c[0] c[1] c[2] |
+| Code, after the key | coarse c, fine f | c[0] c[1] c[2] f[0] f[1] |
 | Exit | 16'h5A3C | 0 0 1 1 1 1 0 0 0 1 0 1 1 0 1 0 |
 
-Test mode begins on the rising TCK edge of the key's last bit, with code 4. The three code bits are applied together on the third one's edge, so the divider never sees an intermediate code. Shifting the key again in test mode restarts the code load and keeps the present code until the three new bits have arrived. The exit word ends test mode, and the trim returns to the fuses. NRST low also ends test mode, because it resets the logic.
+The fine bits are TRIM3 (half a unit, f[0]) and TRIM4 (one unit, f[1]). Test mode begins on the rising TCK edge of the key's last bit, with coarse code 4 and fine 00. The five code bits are applied together on the fifth one's edge, so the divider never sees an intermediate code. Shifting the key again in test mode restarts the code load and keeps the present code until five new bits have arrived. The exit word ends test mode, and the trim returns to the fuses. NRST low also ends test mode, because it resets the logic.
 
 ## Sequence
-
-The times are those of the tester bench, which loads code 5 after code 4 to exercise the code load in place of a chosen code.
 
 | Step | Action | Bench time | Length |
 |---|---|---|---|
 | 1 | Ramp VDD and FORCE together from 0 to 1.2 V | 0 us | 10 us |
-| 2 | Wait for NRST high | released at 39.8 to 67.9 us | up to 90 us |
-| 3 | Shift the key and code 4 (bits 0 0 1), 19 TCK cycles | 100 us | 1.9 us at 10 MHz |
-| 4 | Step FORCE to 1.15 V, then sweep it down to 1.03 V at 0.25 mV/us | 110 us | 490 us |
-| 5 | Record FORCE at the pin when TOUT falls, which gives the code-4 trip point V4 | during step 4 | |
+| 2 | Wait for NRST high | released at 40.1 to 68.4 us | up to 90 us |
+| 3 | Shift the key, coarse 4 and fine 00 (bits 0 0 1 0 0), 21 TCK cycles | 100 us | 2.1 us at 10 MHz |
+| 4 | Step FORCE to 1.15 V, then sweep it down to 1.03 V at 0.25 mV/us | 120 us | 480 us |
+| 5 | Record FORCE at the pin when TOUT falls, less the FORCE offset: V4 | during step 4 | |
 | 6 | Bring FORCE back to 1.2 V and wait for TOUT = 1 | 600 us | 10 us |
-| 7 | Choose the code from V4 (next section) | | |
-| 8 | Optional: shift the key and the chosen code, sweep as in step 4, repeat step 6 | 620 us | 270 us |
-| 9 | Exit: shift the exit word, 16 TCK cycles | 900 us | 1.6 us at 10 MHz |
-| 10 | Blow TRIM_FUSE = code xor 100 | | |
+| 7 | Choose the coarse code c from V4 (next section) | | |
+| 8 | Shift the key, c and fine 00, then sweep FORCE from 10 mV above V4 x r(c) to 10 mV below it, plus the offset, at 0.25 mV/us: Vc | 620 us | 21 TCK cycles, then 80 us |
+| 9 | Bring FORCE back to 1.2 V, and choose the fine setting f from Vc | 730 us | 10 us |
+| 10 | Shift the key, c and f, then sweep FORCE 8 mV either side of Vc x s(f), plus the offset: Vcf | 740 us | 21 TCK cycles, then 64 us |
+| 11 | Bring FORCE back to 1.2 V and wait for TOUT = 1 | 834 us | 10 us |
+| 12 | Exit: shift the exit word, 16 TCK cycles | 850 us | 1.6 us at 10 MHz |
+| 13 | Blow TRIM_FUSE[2:0] = code xor 100 and TRIM_FUSE[4:3] = fine, for the measured code nearest 1.080 V | | |
 
-NRST is released 20 to 80 us after the rail passes its rising trip point. In the tester bench the logic saw NRST rise at 50.5 us (tt), 67.9 us (slow_cold) and 39.8 us (fast_hot). The sweep of step 4 spans the untrimmed window of 1.04 to 1.12 V at code 4, at the same rate as the rail sweep that the force-pin reading is held against. Keep that rate, because the comparator's delay makes a faster sweep read lower.
+NRST is released 20 to 80 us after the rail passes its rising trip point. The sweep of step 4 spans the untrimmed window of 1.04 to 1.12 V at coarse code 4, at the same rate as the rail sweep that the force-pin reading is held against. Keep that rate in every sweep, because the comparator's delay makes a faster sweep read lower.
+
+After the exit the bench sets its fuse sources to the chosen code, brings the rail to the corner's supply at 960 us, and sweeps the rail itself 10 mV either side of the chosen reading from 1010 us, which checks the fused part as an application would see it.
 
 ## Choosing the code
 
-Every divider unit is equal, so the trip point at code c follows from V4 by a ratio of unit counts. Code c taps 91 + c of the 171 units, and the falling trip point is
+Every divider unit is equal, so every code's trip point follows from V4 by a ratio of unit counts. Coarse code c taps 91 + c units, and fine setting f leaves 171, 170.5, 170 or 169.5 units in the string, so
 
-V(c) = V4 x 95 / (91 + c)
+V(c, f) = V4 x r(c) x s(f), with r(c) = 95 / (91 + c) and s(f) = (171 - shorted units) / 171
 
-whatever the reference, the comparator's offset, the process or the units' own value, and only the units' mismatch moves it. Choose the code whose V(c) lies nearest to 1.080 V, taking the lower code on a tie. The ranges of V4 for each code follow from the same ratio.
+whatever the reference, the comparator's offset, the process or the units' own value, and only the units' mismatch moves it.
 
-| Code | V(c) / V4 | V(c) at V4 = 1.080 V | Choose it for V4 from | to below | TRIM_FUSE |
-|---|---|---|---|---|---|
-| 0 | 1.04396 | 1.1275 V | | 1.0402 V | 100 |
-| 1 | 1.03261 | 1.1152 V | 1.0402 V | 1.0515 V | 101 |
-| 2 | 1.02151 | 1.1032 V | 1.0515 V | 1.0629 V | 110 |
-| 3 | 1.01064 | 1.0915 V | 1.0629 V | 1.0743 V | 111 |
-| 4 | 1 | 1.0800 V | 1.0743 V | 1.0857 V | 000 |
-| 5 | 0.98958 | 1.0688 V | 1.0857 V | 1.0970 V | 001 |
-| 6 | 0.97938 | 1.0577 V | 1.0970 V | 1.1084 V | 010 |
-| 7 | 0.96939 | 1.0469 V | 1.1084 V | | 011 |
+Choose the highest coarse code whose V4 x r(c) is at or above 1.080 V, that is the coarse code just above 1.080 V:
 
-In the tester bench the step from code 4 to code 5 measured 11.26 mV at tt, 11.25 mV at slow_cold and 11.26 mV at fast_hot, against 11.24, 11.24 and 11.25 mV from the ratio and each run's V4. Over its ten mismatch samples at tt the step ranged from 10.35 to 11.84 mV, which shows how far the units' mismatch moves the ratio. Apart from that mismatch, the chosen code leaves at most half a step (5.5 to 5.9 mV, from the ratio) between V(c) and 1.080 V.
+| Coarse code c | r(c) | Choose it for V4 from | to below | TRIM_FUSE[2:0] |
+|---|---|---|---|---|
+| 0 | 1.04396 | | 1.0459 V | 100 |
+| 1 | 1.03261 | 1.0459 V | 1.0573 V | 101 |
+| 2 | 1.02151 | 1.0573 V | 1.0686 V | 110 |
+| 3 | 1.01064 | 1.0686 V | 1.0800 V | 111 |
+| 4 | 1 | 1.0800 V | 1.0914 V | 000 |
+| 5 | 0.98958 | 1.0914 V | 1.1027 V | 001 |
+| 6 | 0.97938 | 1.1027 V | 1.1141 V | 010 |
+| 7 | 0.96939 | 1.1141 V | | 011 |
 
-Use the FORCE reading as it is. It lies within 3 mV of the trip point that a sweep of the rail itself gives, as the following results show.
+Then choose the fine setting whose Vc x s(f) lies nearest 1.080 V:
+
+| Fine setting f (TRIM4, TRIM3) | Units in the string | s(f) | TRIM_FUSE[4:3] |
+|---|---|---|---|
+| 00 | 171 | 1 | 00 |
+| 01 | 170.5 | 0.99708 | 01 |
+| 10 | 170 | 0.99415 | 10 |
+| 11 | 169.5 | 0.99123 | 11 |
+
+Each fine step lowers the trip point by about 3.2 mV, so from the coarse code just above 1.080 V the nearest fine setting leaves at most 1.6 mV by the ratios. Finally keep the code nearest 1.080 V among the three measured, V4, Vc and Vcf, so a reading that the mismatch of the shorted units moved is caught by the measurement and not taken from the ratio.
+
+The FORCE reading lies about 1.06 mV above the trip point of a rail sweep at the same code and supply (tester_match at tt in the sign-off run of commit 31e16cb). The procedure subtracts 1.06 mV from every FORCE reading before it predicts or compares. Use your own tester's offset if you measure it on parts, since it includes the path from the force source to the pin.
 
 ## Results of the tester bench
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| V4 from the FORCE sweep | 1.0795 V | 1.0787 V | 1.0803 V |
-| FORCE trip minus rail trip at code 4 | 1.061 mV | 1.033 mV | 1.026 mV |
-| Trip at code 5 from the FORCE sweep | 1.0682 V | 1.0674 V | 1.0691 V |
+| NRST released by the logic at | 50.854 us | 68.425 us | 40.065 us |
+| V4, FORCE reading at coarse 4 with fine 00, less the offset | 1.07856 V | 1.07781 V | 1.07934 V |
+| Coarse code chosen, and its reading Vc | 3, 1.09008 V | 3, 1.08930 V | 3, 1.09064 V |
+| Fine setting chosen, and its reading Vcf | 11, 1.08054 V | 11, 1.07978 V | 11, 1.08050 V |
+| Code fused (coarse, fine) | 3, 11 | 3, 11 | 3, 11 |
+| Rail-sweep trip at the fused code, at the corner's supply | 1.08057 V | 1.07983 V | 1.08143 V |
+| Same, less 1.080 V (tester_final_error) | 0.574 mV | -0.175 mV | 1.427 mV |
+| FORCE reading less the rail sweep at the fused code (tester_match) | 1.022 mV | 1.02 mV | 0.137 mV |
 | NRST edges from the exit word to the rail sweep | 0 | 0 | 0 |
-| Highest NRST from a 0.4 V rail up to release | 0.0033 % of rail | 0.0060 % of rail | 0.0072 % of rail |
+| Procedure steps gone wrong (tester_steps) | 0 | 0 | 0 |
+| Highest NRST from a 0.4 V rail up to release | 0.0133 % of rail | 0.0121 % of rail | 0.0134 % of rail |
 
-Over the ten mismatch samples of the tester bench at tt, the FORCE trip minus the rail trip ranged from 0.999 to 1.139 mV and no sample showed an NRST edge after the exit.
+The fused code is coarse 3 with fine 11 at all three corners, because the corners move the untrimmed trip point by under 2 mV. At fast_hot the rail sweep runs at the corner's supply of 1.32 V while FORCE is swept at 1.2 V, and the FORCE reading less the rail sweep is 0.14 mV there, against 1.02 mV at tt and slow_cold.
+
+Over the ten mismatch samples at tt, the fused code's rail-sweep trip point less 1.080 V ranged from -1.179 to +1.557 mV, the FORCE reading less the rail sweep from 0.929 to 1.121 mV, and no sample showed an NRST edge after the exit. Sample 10 of that run was simulated with a largest time step of 1 us, which this commit no longer uses for the tester bench.
 
 ## Special cases
 
@@ -89,6 +113,6 @@ Change the code only with FORCE at 1.2 V and TOUT at 1. Every sweep then starts 
 
 Leave test mode only with TOUT at 1. At the exit the divider returns to VDD, and a comparator still reading BAD then resets the release delay, so NRST falls and the chip is reset.
 
-The rising trip point lies 30 to 60 mV above the falling one, so the chosen code rises near 1.12 V and TOUT returns at 1.2 V. A code much lower than the chosen one, such as code 0 on a part whose V4 is high, can rise above 1.2 V, and TOUT then stays 0 after step 6. Load code 4 again (key and bits 0 0 1), wait for TOUT = 1, and only then exit.
+The rising trip point lies 30 to 60 mV above the falling one, so the chosen code rises near 1.12 V and TOUT returns at 1.2 V. A code much lower than the chosen one, such as coarse code 0 on a part whose V4 is high, can rise above 1.2 V, and TOUT then stays 0 after the sweep. Load coarse code 4 with fine 00 again (key and bits 0 0 1 0 0), wait for TOUT = 1, and only then exit.
 
-The logic's test flag can come up either way on a ramp, because its registers hold no defined state while the supply is below 0.4 V. NRST is low when the logic comes up, so the flag is cleared before release. With the flag starting at 1 (testdown bench), TEST_EN fell at a rail of 0.404 V (tt), 0.439 V (slow_cold) and 0.401 V (fast_hot), and NRST stayed at most 0.0075 % of the rail up to release. A supply collapse in test mode ends the same way. The testdown bench keeps the flag set through the collapse, which is the worse case, and on the next ramp TEST_EN fell at 0.403 V (tt), 0.441 V (slow_cold) and 0.401 V (fast_hot), with NRST at most 0.0075 % of the rail.
+The logic's test flag can come up either way on a ramp, because its registers hold no defined state while the supply is below 0.4 V. NRST is low when the logic comes up, so the flag is cleared before release. The testdown bench starts with the flag at 1 and also keeps it set through a supply collapse in test mode, which is the worse case. With the flag starting at 1, TEST_EN fell at a rail of 0.407 V (tt), 0.447 V (slow_cold) and 0.402 V (fast_hot), and NRST stayed at most 0.0135 % of the rail up to release. After the collapse, on the next ramp, TEST_EN fell at 0.405 V (tt), 0.451 V (slow_cold) and 0.403 V (fast_hot), with NRST at most 0.0136 % of the rail.
