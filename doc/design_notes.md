@@ -256,4 +256,4 @@ Fix: the trim levels are sources of their own (benches/stimulus.spice), and ever
 
 ## CI twice its time with the fine trim
 Cause: the first CI run with the fine trim took 66 minutes. Every transient bench capped its time step at 100 ns, so a 1 ms run took at least 10,000 steps, each a full solve of the extracted monitor, and the fine trim added a search of about six codes and two temperatures a sample and a third sweep to the tester procedure.
-Fix, in part: the power-cycle, slow-ramp, brown-out, test-mode power-down, settling and supply benches take a largest step of 1 us. At tt on the extracted monitor (the work tree's sign-off run of commit 6ea01d2 at 100 ns, then `signoff sim signoff/fujrel.toml ... --corner tt --samples 2` at 1 us) the cycle's release moved by under 0.01 us, its rising trip by 10 uV and the supply currents by under 0.02 %. The benches that read a trip point on a slow ramp (trip, trim, tester and the model bench's transistor runs) keep 100 ns: with 1 us they moved a trip point by up to 50 uV, and in a clean-clone CI run five of their runs stopped with "Timestep too small" (trip at fast_hot, samples 4 and 5; trim at tt, samples 5 and 10; the model's transistors at fast_hot), where the same runs at 100 ns had passed. Two more changes were tried and not taken. KLU in place of Sparse gave the same trip points to the microvolt, but with the 1 us step six runs of a clean-clone CI stopped with "Timestep too small", .noise printed no output noise, and the loop bench's phase margin at tt moved from 94.07 to 97.51 deg. The trapezoidal method read the same trip at tt within 1 uV in 20 % less time, but stopped with "Timestep too small" on the trip bench at coarse code 7 with fine 11, on two tester samples and on one model sample. CI stays over its time budget (signoff/pending).
+Fix, in part: the power-cycle, slow-ramp, brown-out, test-mode power-down, settling and supply benches take a largest step of 1 us. At tt on the extracted monitor (the work tree's sign-off run of commit 6ea01d2 at 100 ns, then `signoff sim signoff/fujrel.toml ... --corner tt --samples 2` at 1 us) the cycle's release moved by under 0.01 us, its rising trip by 10 uV and the supply currents by under 0.02 %. The benches that read a trip point on a slow ramp (trip, trim, tester and the model bench's transistor runs) keep 100 ns: with 1 us they moved a trip point by up to 50 uV, and in a clean-clone CI run five of their runs stopped with "Timestep too small" (trip at fast_hot, samples 4 and 5; trim at tt, samples 5 and 10; the model's transistors at fast_hot), where the same runs at 100 ns had passed. Two more changes were tried and not taken. KLU in place of Sparse gave the same trip points to the microvolt, but with the 1 us step six runs of a clean-clone CI stopped with "Timestep too small", .noise printed no output noise, and the loop bench's phase margin at tt moved from 94.07 to 97.51 deg. The trapezoidal method read the same trip at tt within 1 uV in 20 % less time, but stopped with "Timestep too small" on the trip bench at coarse code 7 with fine 11, on two tester samples and on one model sample. The clean-clone run of .ci/run at commit bb6fbca, with every configuration SIGNOFF PASS and no run stopped, took 57.5 minutes and 357 CPU-minutes on 8 cores, so CI stays over its time budget (signoff/pending).
