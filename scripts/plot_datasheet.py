@@ -15,13 +15,17 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 STYLE = {"tt": "C0", "slow_cold": "C2", "fast_hot": "C3"}
 
 
+def corner_of(folder_name):
+    """The corner of a run's folder, which is named after the corner and its settings."""
+    return next((name for name in CORNERS if folder_name == name or folder_name.startswith(name + "_")), None)
+
+
 def runs(folder, bench):
     """Corner, settings and printed figures of each run of one bench in a signoff sim folder."""
     found = []
     for deck in sorted((Path(folder) / "spec" / bench).glob("*/run.sp")):
         # Take the corner from the run's folder, since the deck names only its process
-        folder_name = deck.parent.name
-        corner = next((name for name in CORNERS if folder_name == name or folder_name.startswith(name + "_")), None)
+        corner = corner_of(deck.parent.name)
         if corner is None:
             raise SystemExit(f"plot_datasheet: {deck.parent} is no run of a known corner")
         settings = {}
@@ -107,7 +111,7 @@ def trim_temperature(folder, output):
     fig, axis = figure("Trimmed falling trip point less 1.080 V", "temperature (C)", "error (mV)")
     drawn = set()
     for log in sorted(Path(folder).glob("*/spec/trim/*/command.log")):
-        corner = next((name for name in CORNERS if log.parent.name.startswith(name + "_")), None)
+        corner = corner_of(log.parent.name)
         printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
         if corner is None or any(name not in printed for name in names):
             raise SystemExit(f"plot_datasheet: {log} is no complete trim run")
