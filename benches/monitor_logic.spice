@@ -14,6 +14,8 @@ Crail vdd 0 1n
 Rforce force_source force 10k
 
 * tester clock and data, 1k source
+* They carry no pin capacitance: they reach only the logic's input bridges, and the tail of a 1k and 1 pF edge,
+* followed down to the charge tolerance, took about 3000 time points a key burst.
 Rtck tck_source tck 1k
 Rtdi tdi_source tdi 1k
 
@@ -28,8 +30,6 @@ Vfuse0 fuse0 0 dc 0
 * pad capacitance
 Cpin_vref vref 0 1p
 Cpin_force force 0 1p
-Cpin_tck tck 0 1p
-Cpin_tdi tdi 0 1p
 Cnrst nrst 0 1p
 Ctout tout 0 1p
 

@@ -7,11 +7,14 @@ Fujrel falling and rising trip points at one trim code
 Vtest test_level 0 0
 .param slow=0.25e3
 
-* Start and end at the top of the regulated rail, because the rising trip of code 0 lies close to 1.2 V.
-* Centre the falling part on the code's nominal falling trip, 0.6 x 171 over its tap of 91 to 98 units, with the string
+* Start at the top of the regulated rail, because the rising trip of code 0 lies close to 1.2 V.
+* Centre the falling ramp on the code's nominal falling trip, 0.6 x 171 over its tap of 91 to 98 units, with the string
 * shortened by half a unit for TRIM3 and one unit for TRIM4, +/- 45 mV, the limit's 40 mV and some room.
-* The run stops after it to place the rising part 20 to 75 mV above the fall it measured, around hysteresis of
-* 30 to 60 mV with some room; the levels given here are replaced then.
+* The run stops at the falling decision and places the rest after it: the rail reaches 30 mV below the fall it measured
+* in 10 us, holds there for 20 us, rises to 20 mV above that fall in 20 us and ramps at the same slope to 75 mV above it,
+* around hysteresis of 30 to 60 mV with some room.
+* It ends 10 us after the rising decision. The levels after the falling ramp given here serve only a run that never
+* decides, which then ends BAD and fails the measurement.
 .param top={max(vdd, 1.32)}
 .param fall={vref * (171 - trim3 / 2 - trim4) / (91 + 4 * trim2 + 2 * trim1 + trim0)}
 .csparam top={top}
@@ -27,21 +30,42 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xdut.bad) v(half)
 
-* run the falling part and read its trip
-stop when time > 490u
+* power up, then run the falling ramp to 1 us after its decision: BAD is high during the power-up, so watch it from 110 us
+stop when time > 110u
 tran 20n 780u 90u 100n
+delete all
+stop when v(xdut.bad) > 0.7
+resume
+let until = time[length(time) - 1] + 1e-6
+delete all
+stop when time > $&until
+resume
 meas tran fall_decision when v(xdut.bad)=v(half) rise=1 td=100u
 meas tran fall_seen find v(vdd) at=$&fall_decision
 
-* place the rising part above it, at the same slope
+* leave the falling ramp 1 us later, where the source still follows it, and place the rest after it
 let high_level = fall + 0.045
 let low_level = fall - 0.045
-let bottom = fall - 0.06
+let leave = time[length(time) - 1] + 1e-6
+let leave_level = high_level + (low_level - high_level) * (leave - 120e-6) / 360e-6
+let bottom = fall_seen - 0.03
 let rise_start = fall_seen + 0.02
 let rise_stop = fall_seen + 0.075
-compose rail_points values 0 0 10e-6 $&rail_level 20e-6 $&top 100e-6 $&top 120e-6 $&high_level 480e-6 $&low_level 500e-6 $&bottom 520e-6 $&rise_start 740e-6 $&rise_stop 760e-6 $&top 780e-6 $&top
+let t_bottom = leave + 10e-6
+let t_hold = leave + 30e-6
+let t_start = leave + 50e-6
+let t_stop = t_start + 220e-6
+let t_top = t_stop + 20e-6
+compose rail_points values 0 0 10e-6 $&rail_level 20e-6 $&top 100e-6 $&top 120e-6 $&high_level $&leave $&leave_level $&t_bottom $&bottom $&t_hold $&bottom $&t_start $&rise_start $&t_stop $&rise_stop $&t_top $&top
 alter @vrail[pwl] = rail_points
 delete all
+stop when v(xdut.bad) < 0.4
+resume
+
+* run on for 10 us after the rising decision
+let until = time[length(time) - 1] + 10e-6
+delete all
+stop when time > $&until
 resume
 wrdata trip.txt v(vdd) v(xdut.bad)
 .endc

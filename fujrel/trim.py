@@ -275,12 +275,17 @@ def fine_candidates(trip, string, target=TARGET):
     return [fine for fine in FINES if fine and abs(trip * fine_scale(fine, string) - target) < FINE_BAND]
 
 
-# Each search ramp after mid code's runs in a slot of its own within one transient, which stops before the slot to
-# set the slot's code and window. A slot rises to the top of the rail, holds it, then ramps through the window.
+# Each search ramp after mid code's runs in a slot of its own within one transient, which stops at the decision of the
+# ramp before it, places the slot 1 us later and sets the slot's code and window. A slot rises to the top of the rail,
+# holds it, then ramps through the window. The schedule's slots are placed at their latest and only ever move earlier.
 SLOTS = 5
 RISE, HOLD = 5e-6, 15e-6
 RAMP = 2 * NARROW / SLOW
 SLOT = RISE + HOLD + 5e-6 + RAMP + 1e-6
+# The power-up holds BAD high, so a run watches for the falling decision from this time, before the first ramp
+WATCH = 45e-6
+# The first point of the slots in the rail's point list
+FIRST = 6
 
 
 def _levels(levels):
@@ -299,6 +304,23 @@ def _runtime_bits(code, fine):
     return levels
 
 
+def _decide():
+    """Control lines that run on to the falling decision of the ramp under way and 1 us past it, and set leave to the
+    time 1 us after that, where the ramp's source has not yet been changed."""
+    return ["delete all", "stop when v(xdut.bad) > 0.7", "resume",
+            "let until = time[length(time) - 1] + 1e-6", "delete all", "stop when time > $&until", "resume",
+            "let leave = time[length(time) - 1] + 1e-6"]
+
+
+def _leave(point):
+    """Control lines that end the ramp whose end is a point of the rail's list, given as a control-language expression,
+    at leave on the ramp's own line, and place the next slot 1 us later."""
+    return [f"let t_end = 2 * ({point})", "let l_end = t_end + 1",
+            "let rail_points[l_end] = rail_points[l_end - 2] + (rail_points[l_end] - rail_points[l_end - 2])"
+            " * (leave - rail_points[t_end - 2]) / (rail_points[t_end] - rail_points[t_end - 2])",
+            "let rail_points[t_end] = leave", "let begin = leave + 1e-6"]
+
+
 def _report(label, coarse, fine):
     """Control lines that read the trip after a ramp, print its offset from the target in microvolts and keep the
     code nearest the target so far. The offset keeps the digits that a control variable would drop."""
@@ -311,18 +333,24 @@ def _report(label, coarse, fine):
             f"set best_fine = {fine}", "end"]
 
 
-def _slot(label, levels, coarse, fine, first, begin):
-    """Control lines that run the next slot at the levels, through a window around the vector centre."""
-    index = 2 * (first + 2) + 1
-    return [f"let base = {begin:.6e} + $slot * {SLOT:.6e}",
-            f"let index = {index} + 8 * $slot",
-            f"let rail_points[index] = centre + {NARROW}",
-            f"let rail_points[index + 2] = centre - {NARROW}",
+def _slot(label, levels, coarse, fine):
+    """Control lines that run the next slot at the levels, from begin, through a window around the vector centre, up to
+    its decision."""
+    return ["let base = begin", f"let index = 2 * ({FIRST} + 4 * $slot)",
+            f"let rail_points[index] = base + {RISE:.6e}",
+            f"let rail_points[index + 2] = base + {RISE + HOLD:.6e}",
+            f"let rail_points[index + 4] = base + {RISE + HOLD + 5e-6:.6e}",
+            f"let rail_points[index + 6] = base + {RISE + HOLD + 5e-6 + RAMP:.6e}",
+            f"let rail_points[index + 5] = centre + {NARROW}",
+            f"let rail_points[index + 7] = centre - {NARROW}",
             "alter @vrail[pwl] = rail_points",
             *_levels(levels),
-            f"let until = base + {SLOT:.6e}", "delete all", "stop when time > $&until", "resume",
+            # past the slot's rising edge, then on to its falling decision
+            f"let until = base + {RISE + HOLD:.6e}", "delete all", "stop when time > $&until", "resume",
+            *_decide(),
             f"let from = base + {RISE + HOLD:.6e}",
             *_report(label, coarse, fine),
+            *_leave(f"{FIRST} + 4 * $slot + 3"),
             "let next = $slot + 1", "set slot = $&next"]
 
 
@@ -331,7 +359,7 @@ def deck(header, netlist, vdd, string):
     start, stop = nominal(MID, string) * (1 + SPAN / TARGET), nominal(MID, string) * (1 - SPAN / TARGET)
     finish = 50e-6 + (start - stop) / SLOW
     points = [(0, 0), (10e-6, vdd), (20e-6, top), (40e-6, top), (50e-6, start), (finish, stop)]
-    first = len(points)
+    assert len(points) == FIRST
     begin = finish + 1e-6
     for slot in range(SLOTS):
         base = begin + slot * SLOT
@@ -360,10 +388,11 @@ def deck(header, netlist, vdd, string):
         "set slot = 0",
     ]
 
-    # Measure mid code across the untrimmed window, then stop before the first slot
-    lines += [f"stop when time > {begin:.6e}", f"tran 20n {end:.6e} 0 100n",
+    # Measure mid code across the untrimmed window up to its decision, and place the first slot after it
+    lines += [f"stop when time > {WATCH:.6e}", f"tran 20n {end:.6e} 0 100n", *_decide(),
               f"compose rail_points values {values}", "let from = 40u",
-              *_report(f"code {MID}", MID, 0), f'set offset_{MID} = "$&offset"', f"set measured_{MID} = 1"]
+              *_report(f"code {MID}", MID, 0), f'set offset_{MID} = "$&offset"', f"set measured_{MID} = 1",
+              *_leave(FIRST - 1)]
 
     # Measure the coarse codes that mid code's trip scaled by the ratios puts near the target
     for code in (code for code in CODES if code != MID):
@@ -371,7 +400,7 @@ def deck(header, netlist, vdd, string):
         lines += [f"set measured_{code} = 0", f"set offset_{code} = 0",
                   f"let centre = ({TARGET} + 1e-6 * $offset_{MID}) * {scale:.8f}",
                   f"if abs(centre - {TARGET}) lt {BAND}",
-                  *_slot(f"code {code}", _bits(code), code, 0, first, begin),
+                  *_slot(f"code {code}", _bits(code), code, 0),
                   f'set offset_{code} = "$&offset"', f"set measured_{code} = 1",
                   "else", f'echo "code {code} skipped"', "end"]
 
@@ -390,11 +419,12 @@ def deck(header, netlist, vdd, string):
     for fine in (fine for fine in FINES if fine):
         lines += [f"let centre = ({TARGET} + 1e-6 * $above_offset) * {fine_scale(fine, string):.8f}",
                   f"if abs(centre - {TARGET}) lt {FINE_BAND}",
-                  *_slot(f"fine {fine}", _runtime_bits("$above_code", fine), "$above_code", fine, first, begin),
+                  *_slot(f"fine {fine}", _runtime_bits("$above_code", fine), "$above_code", fine),
                   "else", f'echo "fine {fine} skipped"', "end"]
     lines.append('echo "final $best_code $best_fine"')
 
-    # Measure the chosen code at both ends of the temperature range, around its trip at the corner's temperature
+    # Measure the chosen code at both ends of the temperature range, around its trip at the corner's temperature, each
+    # up to its decision
     span = 2 * DRIFT / SLOW
     lines += ["delete all", *_levels(_runtime_bits("$best_code", "$best_fine"))]
     for name, temperature in TEMPERATURES.items():
@@ -402,7 +432,8 @@ def deck(header, netlist, vdd, string):
                   f"let ends_points[9] = {TARGET} + 1e-6 * $best_offset + {DRIFT}",
                   f"let ends_points[11] = {TARGET} + 1e-6 * $best_offset - {DRIFT}",
                   "alter @vrail[pwl] = ends_points", f"option temp={temperature}",
-                  f"tran 20n {60e-6 + span:.6e} 0 100n", "let from = 40u",
+                  "delete all", f"stop when time > {WATCH:.6e}", f"tran 20n {60e-6 + span:.6e} 0 100n", *_decide(),
+                  "let from = 40u",
                   "meas tran decision when v(xdut.bad)=v(half) rise=1 td=$&from",
                   "meas tran trip find v(vdd) at=$&decision",
                   f"let offset = 1e6 * (trip - {TARGET})",

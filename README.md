@@ -193,8 +193,8 @@ The plot comes from `make cycle` in the clean-clone run of commit 31e16cb, on th
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| trip | a slow ramp down through the falling trip window of one code, placed by the code's nominal trip point, then a slow ramp up placed 20 to 75 mV above the fall that it measured, read by fujrel/trip.py | fall_v, rise_v, hyst_mv |
-| trim | the falling trip point at mid code, then at each coarse code that mid code's trip scaled by the ratios puts within 12.5 mV of 1.080 V, then at the fine settings of the coarse code just above 1.080 V that its trip puts within 3.5 mV, each in a slot of one transient a sample; the measured code nearest 1.080 V among the coarse codes (error_mv) and among all (fine_error_mv), and the latter at -20 and 85 C (fujrel/trim.py) | error_mv, code, fine_error_mv, fine_code, fine_error_cold_mv, fine_error_hot_mv |
+| trip | a slow ramp down through the falling trip window of one code, placed by the code's nominal trip point, up to its decision, then a slow ramp up placed 20 to 75 mV above the fall that it measured, up to 10 us past its decision, read by fujrel/trip.py | fall_v, rise_v, hyst_mv |
+| trim | the falling trip point at mid code, then at each coarse code that mid code's trip scaled by the ratios puts within 12.5 mV of 1.080 V, then at the fine settings of the coarse code just above 1.080 V that its trip puts within 3.5 mV, each in a slot of one transient a sample that starts 1 us after the decision before it; the measured code nearest 1.080 V among the coarse codes (error_mv) and among all (fine_error_mv), and the latter at -20 and 85 C (fujrel/trim.py) | error_mv, code, fine_error_mv, fine_code, fine_error_cold_mv, fine_error_hot_mv |
 | noise | balance found by a DC sweep of the rail with the hysteresis held at GOOD, then .noise over 10 Hz to 1 MHz | rail_uv, dc_gain_db, gain_peak_db |
 | loop | loop gain of the dc-control loop at that balance, opened at M3's gate | pm_deg, crossover_hz |
 | cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, then a drop to 1.00 V and a 0.5 mV/us rise from 1.06 V that finds the rising trip point, measured by fujrel/cycle.py | rise_v, assert_us, release_us, decision_lag_us, nrst_peak_pct, bias_start_v, early_good_margin_mv, errors |
