@@ -327,6 +327,9 @@ built yet, and stay open with it.
      - minor
      - The trim search simulates the coarse codes near 1.080 V and then only
        the fine settings of the chosen one, each in a slot of one transient.
-       The transient benches take a largest step of 1 us.
+       The transient benches that read no trip point take a largest step of
+       1 us. The trip and trim benches end each ramp 1 to 10 us after its
+       decision, and the tester bench's clock and data pins carry no
+       capacitance.
      - open: CI stays over its budget, listed in signoff/pending with its
        attempts

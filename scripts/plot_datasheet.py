@@ -23,11 +23,15 @@ def corner_of(folder_name):
 def runs(folder, bench):
     """Corner, settings and printed figures of each run of one bench in a signoff sim folder."""
     found = []
-    for deck in sorted((Path(folder) / "spec" / bench).glob("*/run.sp")):
+    for run in sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir()):
         # Take the corner from the run's folder, since the deck names only its process
-        corner = corner_of(deck.parent.name)
+        corner = corner_of(run.name)
         if corner is None:
-            raise SystemExit(f"plot_datasheet: {deck.parent} is no run of a known corner")
+            raise SystemExit(f"plot_datasheet: {run} is no run of a known corner")
+        # A deck bench writes run.sp; a command bench gets header.spice and prints its figures to command.log
+        deck = run / "run.sp" if (run / "run.sp").is_file() else run / "header.spice"
+        if not deck.is_file():
+            raise SystemExit(f"plot_datasheet: {run} holds neither run.sp nor header.spice")
         settings = {}
         for line in deck.read_text().splitlines():
             if line.startswith(".include cells.spice"):
@@ -39,8 +43,8 @@ def runs(folder, bench):
                 name, value = words[1].split("=", 1)
                 settings[name] = float(value)
         figures = defaultdict(list)
-        for log in ("run.log", "post.log"):
-            path = deck.parent / log
+        for log in ("run.log", "post.log", "command.log"):
+            path = run / log
             if path.is_file():
                 for line in path.read_text().splitlines():
                     printed = re.fullmatch(r"(\w+) = (\S+)", line.strip())

@@ -189,7 +189,7 @@ The plot comes from `make cycle` in the clean-clone run of commit 31e16cb, on th
 
 ## Verification
 
-`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/, except the command benches model, logic, flow, trim, tester and supply. Every simulation uses rshunt=1e12 (1 Tohm from every node to ground), because the extraction leaves each resistor body on a node of its own tied to ground through 1e15 ohm, and those nodes held the time step down. They take a largest time step of 1 us (doc/design_notes.md). They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
+`signoff run signoff/fujrel.toml` runs every bench at tt (1.2 V, 27 C), slow_cold (ss, 1.2 V, -20 C, high R and C) and fast_hot (ff, 1.32 V, 85 C, low R and C), with ten fixed mismatch samples where a row asks for them, and holds each figure to the specification's limits. The benches are plain ngspice decks in benches/, except the command benches model, logic, flow, trim, tester and supply. Every simulation uses rshunt=1e12 (1 Tohm from every node to ground), because the extraction leaves each resistor body on a node of its own tied to ground through 1e15 ohm, and those nodes held the time step down. The power-cycle, slow-ramp, brown-out, test-mode power-down, settling and supply benches take a largest time step of 1 us; the benches that read a trip point on a slow ramp (trip, trim, tester and the model bench's transistor runs) keep 100 ns (doc/design_notes.md). They feed the rail, VREF and every input through a real source impedance with real edges, and load NRST and TOUT with 1 pF.
 
 | Bench | What it runs | Figures |
 |---|---|---|

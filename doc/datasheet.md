@@ -71,15 +71,15 @@ The noise row is the output noise of the comparator over 10 Hz to 1 MHz divided 
 
 ## Typical characteristics
 
-Each plot but the power cycle is drawn by scripts/plot_datasheet.py (`make datasheet`) from the runs of `make datasheet-runs` on the circuits of commit d06c8c2, with the pair, the stack and the bias simulated from their extracted layouts and the other blocks from their schematics. The power-cycle plot comes from `make cycle` in the clean-clone run of commit 31e16cb, on the extraction of the whole macro. The immunity plot comes from the model's record in runs/model_immunity.txt.
+Each plot but the power cycle and the trimmed error over temperature is drawn by scripts/plot_datasheet.py (`make datasheet`) from the runs of `make datasheet-runs` at commit a1b1fb4, with all six cells simulated from their extracted layouts. The power-cycle plot comes from `make cycle` in the clean-clone run of commit 31e16cb, on the extraction of the whole macro. The immunity plot comes from the model's record in runs/model_immunity.txt.
 
 ![Falling and rising trip points against trim code at tt](trip_codes.png)
 
-The eight codes step the falling trip point by 10.9 to 12.4 mV, from 1.126 V at code 0 to 1.045 V at code 7 at tt. The rising trip point follows 39 to 49 mV above it.
+Taken in falling order (coarse code, then fine setting), the 32 codes step the falling trip point by 1.6 to 3.3 mV, from 1.1265 V at coarse code 0 with fine 00 to 1.0360 V at coarse code 7 with fine 11 at tt. The rising trip point follows 38.4 to 48.7 mV above it.
 
 ![Falling trip point at code 4 against temperature at tt](trip_temperature.png)
 
-Over -20 to 85 C the falling trip point at code 4 moves by 2.2 mV at tt, because the divider is made of equal units and the reference comes from outside.
+Over -20 to 85 C the falling trip point at coarse code 4 with fine 00 moves by 2.2 mV at tt, from 1.0790 V to 1.0768 V, because the divider is made of equal units and the reference comes from outside.
 
 ![VDD, NRST and BAD, then the timing capacitor and BIAS_OK, through the power cycle at tt](cycle_tt.png)
 
@@ -109,7 +109,7 @@ The supply bench (fujrel/supply.py) simulates the top as it is, with all six cel
 
 The budget is each block's share at tt. The stack's 0.43 uA is its planned 0.40 uA and 0.03 uA moved from the 0.20 uA of the Schmitt trigger and the delay, because the stack draws 417 nA while BAD at fast_hot; row stack_budget holds it within 430 nA at every corner. In test mode at tt the same run draws 1.194 uA from VDD, while FORCE carries the divider's 0.434 uA.
 
-The supply run of `make datasheet-runs` at tt on the circuits of commit d06c8c2, with the pair, the stack and the bias extracted, gave 1.518 uA after release, 1.613 uA with the rail held at 1.0 V (BAD) and 1.193 uA from VDD in test mode; the supply plot above comes from those runs.
+The supply run of `make datasheet-runs` at tt at commit a1b1fb4, with all six cells extracted, gave 1.518 uA after release, 1.614 uA with the rail held at 1.0 V (BAD) and 1.194 uA from VDD in test mode; the supply plot above comes from those runs.
 
 ## Trim and test mode
 
@@ -137,6 +137,10 @@ The work tree's sign-off run of commit 6ea01d2, with all six cells extracted, ga
 | Least and largest fall from one of the 32 codes to the next, drawn divider | 1.563 | 3.327 | mV | divider_step_min, divider_step_max |
 
 The step figures come from the drawn divider alone (signoff/core.toml, divider_taps) in the clean-clone CI run of commit bb6fbca, at tt, slow_cold and fast_hot. The trim at 27 C holds the trip point within the +/-3.8 mV goal at -20 and 85 C on every sample, and the largest drift is toward lower trip points at 85 C.
+
+![Trimmed falling trip point less 1.080 V at -20, 27 and 85 C, with the code found at 27 C, at tt, ss and ff](trim_temperature.png)
+
+The plot comes from `make trim-corners` at commit a1b1fb4 with all six cells extracted (runs/trim_corners.txt): the trim search at 27 C on ten samples at tt and three each at the slow_cold and fast_hot corners held at 27 C (ss and ff models, with their rails and R and C), then the same part and code at -20 and 85 C. At 27 C the search leaves -1.448 to +1.177 mV over the three sets. At -20 C the error is -0.898 to +2.001 mV. At 85 C it is -3.795 to +0.108 mV: at slow_cold the 85 C error of the three samples is -2.214 to -3.795 mV, so a slow part trimmed at room temperature keeps no margin to the +/-3.8 mV goal when hot.
 
 Test mode is entered by shifting the 16-bit key 0xA5C3 into TDI, least significant bit first, on rising edges of TCK. The five bits that follow the key, again least significant first, set the trim code used in test mode. They are the three coarse bits (TRIM0 first), then TRIM3 and TRIM4. The code stays at coarse code 4 with both fine bits clear until all five have arrived, and the five bits are applied together on the rising TCK edge of the fifth, so the divider never sees an intermediate code. Shifting the key again in test mode keeps the present code until five new bits have arrived. Test mode ends when you shift the key's complement (0x5A3C), or when NRST goes low.
 
