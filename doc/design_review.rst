@@ -331,5 +331,5 @@ built yet, and stay open with it.
        1 us. The trip and trim benches end each ramp 1 to 10 us after its
        decision, and the tester bench's clock and data pins carry no
        capacitance.
-     - open: CI stays over its budget, listed in signoff/pending with its
-       attempts
+     - the clean-clone run of .ci/run at commit 027252f: 27.7 minutes and
+       155 CPU-minutes on 8 cores (doc/design_notes.md)

@@ -4,7 +4,7 @@ Fujrel's falling trip point is set by the tap of a rhigh divider of 171 units at
 
 You measure the trip point at coarse code 4 with fine 00, predict the coarse code just above 1.080 V by the divider's unit counts and measure it, then predict the fine setting nearest 1.080 V from that measurement and measure it too. Of the codes measured, the one nearest 1.080 V is blown into the trim fuses.
 
-Every figure below comes from the tester bench (fujrel/tester.py), which runs this procedure on the whole monitor with all six cells extracted and the test-mode logic co-simulated in Icarus, in the work tree's sign-off run of commit 6ea01d2 (`signoff run signoff/fujrel.toml`, every row met), whose tester bench is the one of this commit, or from the bench or netlist named.
+Every figure below comes from the tester bench (fujrel/tester.py), which runs this procedure on the whole monitor with all six cells extracted and the test-mode logic co-simulated in Icarus, in the sign-off run of commit 027252f in a clean clone (.ci/run, every row met), or from the bench or netlist named.
 
 ## Pins
 
@@ -85,7 +85,7 @@ Then choose the fine setting whose Vc x s(f) lies nearest 1.080 V:
 
 Each fine step lowers the trip point by about 3.2 mV, so from the coarse code just above 1.080 V the nearest fine setting leaves at most 1.6 mV by the ratios. Finally keep the code nearest 1.080 V among the three measured, V4, Vc and Vcf, so a reading that the mismatch of the shorted units moved is caught by the measurement and not taken from the ratio.
 
-The FORCE reading lies about 1.06 mV above the trip point of a rail sweep at the same code and supply (tester_match at tt in the sign-off run of commit 31e16cb). The procedure subtracts 1.06 mV from every FORCE reading before it predicts or compares. Use your own tester's offset if you measure it on parts, since it includes the path from the force source to the pin.
+The FORCE reading lies about 1.06 mV above the trip point of a rail sweep at the same code and supply (tester_match at tt in the sign-off run of commit 31e16cb; the run of commit 027252f reads 1.022 mV at tt and 0.929 to 1.121 mV over ten samples). The procedure subtracts 1.06 mV from every FORCE reading before it predicts or compares. Use your own tester's offset if you measure it on parts, since it includes the path from the force source to the pin.
 
 ## Results of the tester bench
 
@@ -105,7 +105,7 @@ The FORCE reading lies about 1.06 mV above the trip point of a rail sweep at the
 
 The fused code is coarse 3 with fine 11 at all three corners, because the corners move the untrimmed trip point by under 2 mV. At fast_hot the rail sweep runs at the corner's supply of 1.32 V while FORCE is swept at 1.2 V, and the FORCE reading less the rail sweep is 0.14 mV there, against 1.02 mV at tt and slow_cold.
 
-Over the ten mismatch samples at tt, the fused code's rail-sweep trip point less 1.080 V ranged from -1.179 to +1.557 mV, the FORCE reading less the rail sweep from 0.929 to 1.121 mV, and no sample showed an NRST edge after the exit. Sample 10 of that run was simulated with a largest time step of 1 us, which this commit no longer uses for the tester bench.
+Over the ten mismatch samples at tt, the fused code's rail-sweep trip point less 1.080 V ranged from -1.179 to +1.557 mV, the FORCE reading less the rail sweep from 0.929 to 1.121 mV, and no sample showed an NRST edge after the exit.
 
 ## Special cases
 
