@@ -115,4 +115,4 @@ Leave test mode only with TOUT at 1. At the exit the divider returns to VDD, and
 
 The rising trip point lies 30 to 60 mV above the falling one, so the chosen code rises near 1.12 V and TOUT returns at 1.2 V. A code much lower than the chosen one, such as coarse code 0 on a part whose V4 is high, can rise above 1.2 V, and TOUT then stays 0 after the sweep. Load coarse code 4 with fine 00 again (key and bits 0 0 1 0 0), wait for TOUT = 1, and only then exit.
 
-The logic's test flag can come up either way on a ramp, because its registers hold no defined state while the supply is below 0.4 V. NRST is low when the logic comes up, so the flag is cleared before release. The testdown bench starts with the flag at 1 and also keeps it set through a supply collapse in test mode, which is the worse case. With the flag starting at 1, TEST_EN fell at a rail of 0.407 V (tt), 0.447 V (slow_cold) and 0.402 V (fast_hot), and NRST stayed at most 0.0135 % of the rail up to release. After the collapse, on the next ramp, TEST_EN fell at 0.405 V (tt), 0.451 V (slow_cold) and 0.403 V (fast_hot), with NRST at most 0.0136 % of the rail.
+The logic's test flag can come up either way on a ramp, because its registers hold no defined state while the supply is below 0.4 V. NRST is low when the logic comes up, so the flag is cleared before release. The testdown bench starts with the flag at 1 and also keeps it set through a supply collapse in test mode, which is the worse case. With the flag starting at 1, TEST_EN fell at a rail of 0.407 V (tt), 0.447 V (slow_cold) and 0.402 V (fast_hot), and NRST stayed at most 0.0135 % of the rail up to release. After the collapse, on the next ramp, TEST_EN fell at 0.405 V (tt), 0.451 V (slow_cold) and 0.405 V (fast_hot), with NRST at most 0.0136 % of the rail.
