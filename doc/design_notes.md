@@ -257,4 +257,4 @@ Fix: the trim levels are sources of their own (benches/stimulus.spice), and ever
 ## CI twice its time with the fine trim
 Cause: the first CI run with the fine trim took 66 minutes. Every transient bench capped its time step at 100 ns, so a 1 ms run took at least 10,000 steps, each a full solve of the extracted monitor, and the fine trim added a search of about six codes and two temperatures a sample and a third sweep to the tester procedure.
 Fix, in part: the power-cycle, slow-ramp, brown-out, test-mode power-down, settling and supply benches take a largest step of 1 us. At tt on the extracted monitor (the work tree's sign-off run of commit 6ea01d2 at 100 ns, then `signoff sim signoff/fujrel.toml ... --corner tt --samples 2` at 1 us) the cycle's release moved by under 0.01 us, its rising trip by 10 uV and the supply currents by under 0.02 %. The benches that read a trip point on a slow ramp (trip, trim, tester and the model bench's transistor runs) keep 100 ns: with 1 us they moved a trip point by up to 50 uV, and in a clean-clone CI run five of their runs stopped with "Timestep too small" (trip at fast_hot, samples 4 and 5; trim at tt, samples 5 and 10; the model's transistors at fast_hot), where the same runs at 100 ns had passed. Two more changes were tried and not taken. KLU in place of Sparse gave the same trip points to the microvolt, but with the 1 us step six runs of a clean-clone CI stopped with "Timestep too small", .noise printed no output noise, and the loop bench's phase margin at tt moved from 94.07 to 97.51 deg. The trapezoidal method read the same trip at tt within 1 uV in 20 % less time, but stopped with "Timestep too small" on the trip bench at coarse code 7 with fine 11, on two tester samples and on one model sample. The clean-clone run of .ci/run at commit bb6fbca, with every configuration SIGNOFF PASS and no run stopped, took 57.5 minutes and 357 CPU-minutes on 8 cores, so CI stays over its time budget (signoff/pending).
-Fix, the rest: profiling the trip bench at tt showed its 144 s going to 11,069 accepted and 1,190 rejected time points, 102 s of it in the PSP device evaluation of the 475 transistors, so KLU could save only about a tenth; the step sat at its 100 ns cap except at power-up (about 1,900 points) and at each regenerative edge of the Schmitt trigger (260 to 650 points). The time therefore had to come from simulating less. The trip bench now stops 1 us after its falling decision, places the rising ramp from the fall it measured, and stops 10 us after its rising decision: the tt run ends at 459 us in place of 780 us, with the same trip points within 0.4 uV at tt, slow_cold and fast_hot at coarse codes 4, 0 and 7 with fine 11. The trim bench ends each slot's ramp 1 us after its decision and starts the next slot there, which moved the tt samples' fine errors by up to 30 uV. The tester bench's TCK and TDI pins lost their 1 pF: behind their 1 kohm source the RC tail was followed down to ngspice's charge tolerance and cost about 3,000 time points per key burst, and the pins reach only the logic's input bridges; the tester's figures at tt stayed the same (FORCE less rail 1.022 mV, final error 0.574 mV, code 15). The clean-clone run of .ci/run at commit 027252f (empty HOME, 8 cores, no other job on the machine) took 27.7 minutes and 155 CPU-minutes (9,253 s user and 63 s system), with every configuration SIGNOFF PASS and no run stopped with "Timestep too small", so CI is within its budget and ci:time left signoff/pending. The margin is small, 2.3 minutes of wall time; on 2 cores the 155 CPU-minutes come to about 80 minutes. The fall from 357 CPU-minutes is larger than the shorter runs explain: the per-bench times of the bb6fbca run, scaled by the shorter ramps and the tester's fewer points, gave about 280 CPU-minutes, and whether that run shared the machine with other jobs was not recorded.
+Fix, the rest: profiling the trip bench at tt showed its 144 s going to 11,069 accepted and 1,190 rejected time points, 102 s of it in the PSP device evaluation of the 475 transistors, so KLU could save only about a tenth; the step sat at its 100 ns cap except at power-up (about 1,900 points) and at each regenerative edge of the Schmitt trigger (260 to 650 points). The time therefore had to come from simulating less. The trip bench now stops 1 us after its falling decision, places the rising ramp from the fall it measured, and stops 10 us after its rising decision: the tt run ends at 459 us in place of 780 us, with the same trip points within 0.4 uV at tt, slow_cold and fast_hot at coarse codes 4, 0 and 7 with fine 11. The trim bench ends each slot's ramp 1 us after its decision and starts the next slot there, which moved the tt samples' fine errors by up to 30 uV. The tester bench's TCK and TDI pins lost their 1 pF: behind their 1 kohm source the RC tail was followed down to ngspice's charge tolerance and cost about 3,000 time points per key burst, and the pins reach only the logic's input bridges; the tester's figures at tt stayed the same (FORCE less rail 1.022 mV, final error 0.574 mV, code 15). The clean-clone run of .ci/run at commit 027252f (empty HOME, 8 cores, no other job on the machine) took 27.7 minutes and 155 CPU-minutes (9,253 s user and 63 s system), with every configuration SIGNOFF PASS and no run stopped with "Timestep too small", so CI is within its budget and ci:time left signoff/pending. The margin is small: a second clean-clone run, at commit 4c9e986 with the same code, took 28.8 minutes and 161.5 CPU-minutes, all SIGNOFF PASS. On 2 cores 155 to 162 CPU-minutes come to about 80 minutes. The fall from 357 CPU-minutes is larger than the shorter runs explain: the per-bench times of the bb6fbca run, scaled by the shorter ramps and the tester's fewer points, gave about 280 CPU-minutes, and whether that run shared the machine with other jobs was not recorded.
