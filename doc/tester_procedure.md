@@ -103,7 +103,7 @@ The FORCE reading lies about 1.06 mV above the trip point of a rail sweep at the
 | Procedure steps gone wrong (tester_steps) | 0 | 0 | 0 |
 | Highest NRST from a 0.4 V rail up to release | 0.0133 % of rail | 0.0121 % of rail | 0.0134 % of rail |
 
-The fused code is coarse 3 with fine 11 at all three corners, because the corners move the untrimmed trip point by under 2 mV. At fast_hot the rail sweep runs at the corner's supply of 1.32 V while FORCE is swept at 1.2 V, and the FORCE reading less the rail sweep is 0.14 mV there, against 1.02 mV at tt and slow_cold.
+The fused code is coarse 3 with fine 11 at all three corners, because the corners move the untrimmed trip point by under 2 mV. The FORCE reading less the rail sweep is 0.14 mV at fast_hot in this run, against 1.02 mV at tt and slow_cold, and the procedure subtracts 1.06 mV at every corner.
 
 Over the ten mismatch samples at tt, the fused code's rail-sweep trip point less 1.080 V ranged from -1.179 to +1.557 mV, the FORCE reading less the rail sweep from 0.929 to 1.121 mV, and no sample showed an NRST edge after the exit.
 
