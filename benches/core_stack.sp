@@ -9,8 +9,8 @@ XDIODE pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u
 Vnbias nbias 0 0
 
 * OUT1 from a source, swept to the balance, through about the pair's output resistance
-* OUT1 is a high-impedance node in the core, where M2's large gate follows MID; a stiff source would pin it.
-Vout1 out1_source 0 0.5
+* OUT1 is a high-impedance node in the core, where M2's gate follows MID; a stiff source would pin it.
+Vout1 out1_source 0 0.6
 Rout1 out1_source out1 10meg
 
 * break the loop between the sense output and M3's gate, closed at DC only

@@ -26,10 +26,13 @@ XSCHMITT vdd 0 out2 test_en schmitt_bad tout fujrel_schmitt
 Cschmitt_bad schmitt_bad 0 10f
 Ctout tout 0 1p
 
+* read the temperature, for the cascodes' saturation voltage
+Btemp temp_c 0 V=temper
+
 .option method=gear reltol=1e-4
 
 .control
-save vdd out2 tap xcore.gate3 xcore.xstack.mid
+save vdd out2 tap xcore.gate3 xcore.xstack.mid xcore.out1 xcore.xpair.int xcore.xpair.diode xcore.xpair.inr temp_c
 
 * find the balance and settle there
 source $ROOT/benches/balance.ngs
@@ -39,6 +42,19 @@ let mid_v = v(xcore.xstack.mid)
 echo "out2_v = $&out2_v"
 echo "gate3_v = $&gate3_v"
 echo "mid_v = $&mid_v"
+
+* check the pair's two cascodes against their saturation voltage
+* In weak inversion the kit's model saturates them at 4.3 kT/q (110 mV at 27 C).
+let cascode_out_mv = 1000 * (v(xcore.out1) - v(xcore.xpair.int))
+let cascode_diode_mv = 1000 * (v(xcore.xpair.diode) - v(xcore.xpair.inr))
+let saturation_mv = 4.3 * 1000 * 8.617e-5 * (v(temp_c) + 273.15)
+let cascode_margin_mv = cascode_out_mv - saturation_mv
+if cascode_diode_mv lt cascode_out_mv
+  let cascode_margin_mv = cascode_diode_mv - saturation_mv
+end
+echo "cascode_out_mv = $&cascode_out_mv"
+echo "cascode_diode_mv = $&cascode_diode_mv"
+echo "cascode_margin_mv = $&cascode_margin_mv"
 
 * measure the rail-to-OUT2 gain
 ac dec 20 10 1meg

@@ -60,8 +60,8 @@ XCD VDD DEAD cap_cmim w=8.2u l=8.2u ; 100 fF, lifts DEAD with a fast ramp, which
 * It draws current through the PBIAS diode while DEAD is high, and its gate sits near VSS once the loop runs.
 XMST PBIAS DEAD VSS VSS sg13_lv_nmos w=0.15u l=4u ; long, to limit the kick at a high rail
 
-* stack replica at half width, against three quarters of I1
-* The stack's M1 carries I1 and the injector's unit while BAD, so the replica asks for 1.5 x I1 at full width.
+* stack replica against three quarters of I1
+* The stack's M1 carries I1 and the injector's unit while BAD, and the replica carries half of the mean, 1.5 x I1.
 XMRA1 REPLICA PBIAS RPA1 VDD sg13_lv_pmos w=2u l=4u ; three chains of four series units, 3/4 of I1
 XMRA2 RPA1 PBIAS RPA2 VDD sg13_lv_pmos w=2u l=4u
 XMRA3 RPA2 PBIAS RPA3 VDD sg13_lv_pmos w=2u l=4u
@@ -74,8 +74,8 @@ XMRC1 REPLICA PBIAS RPC1 VDD sg13_lv_pmos w=2u l=4u
 XMRC2 RPC1 PBIAS RPC2 VDD sg13_lv_pmos w=2u l=4u
 XMRC3 RPC2 PBIAS RPC3 VDD sg13_lv_pmos w=2u l=4u
 XMRC4 RPC3 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u
-XMR2 REPLICA VDD RN1 VSS sg13_lv_nmos w=2u l=8u ; W/L of half the stack's M2 (6u/12u)
-XMR1 RN1 VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ; weaker than half the stack's M1 (0.3u/40u), so BIAS_OK waits for a rail at which the stack reads BAD
+XMR2 REPLICA VDD RN1 VSS sg13_lv_nmos w=2u l=8u ; wider than half the stack's M2, which let BIAS_OK rise early on a 10 us ramp
+XMR1 RN1 VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ; weak, so BIAS_OK waits for a rail at which the stack reads BAD
 
 * read REPLICA against VDD
 * REPLICA settles a few hundred millivolts above VSS once the replica wins, so a PMOS reads it from VDD.

@@ -258,16 +258,15 @@ def draw_pair():
     # Each device of the schematic is drawn as two halves of half its width, which LVS merges.
     rail_p, rail_n = ("VDD", "VDD", "VDD"), ("VSS", "VSS", "VSS")
     cascodes_p = centroid("pmos", 4, 1, rail_p, ("DIODE", "DIODE", "LD"), ("OUT1", "DIODE", "LO"))
-    loads = centroid("pmos", 1, 13, rail_p, ("LD", "DIODE", "VDD"), ("LO", "DIODE", "VDD"))
-    cascodes_n = centroid("nmos", 4, 2, rail_n, ("OUT1", "TAP", "INT"), ("DIODE", "VREF", "INR"))
+    loads = centroid("pmos", 2, 6.5, rail_p, ("LD", "DIODE", "VDD"), ("LO", "DIODE", "VDD"))
+    cascodes_n = centroid("nmos", 3, 2, rail_n, ("OUT1", "TAP", "INT"), ("DIODE", "VREF", "INR"))
     inputs = centroid("nmos", 1, 10, rail_n, ("INT", "TAP", "TAIL"), ("INR", "VREF", "TAIL"))
 
-    # five tail units in one row between dummies, then the OUT1 clamp
+    # five tail units in one row between dummies
     tail = [nmos(1, 4, "VSS", "VSS", "VSS")] + [nmos(1, 4, "TAIL", "NBIAS", "VSS") for _ in range(5)] \
         + [nmos(1, 4, "VSS", "VSS", "VSS")]
-    clamp = [nmos(0.15, 60, "TAIL", "OUT1", "OUT1")]
 
-    rows = [cascodes_p, loads, cascodes_n, inputs, tail, clamp]
+    rows = [cascodes_p, loads, cascodes_n, inputs, tail]
     layout = Layout("fujrel_pair", 87.1, rows)
     layout.tap_strip("ptap1", "VSS", layout.y)
     layout.y -= 2.0
@@ -295,12 +294,12 @@ def draw_stack():
                pmos(2, 4, "TAIL", "PBIAS", "TS1"), dummy_p]
 
     # M1 under M3, then M2 under M1 with the tie and the replica's M2, the leak and the sense fold
-    m1_row = [nmos(0.3, 40, "MID", "OUT1", "VSS"), nmos(0.3, 40, "REP", "GATE_REP", "MR1A")]
-    m2_row = [nmos(6, 12, "OUT2", "OUT1", "MID"), nmos(5, 12, "MID", "GATE_REP", "REP"),
-              nmos(3, 12, "GATE_REP", "GATE_REP", "REP"), nmos(1, 0.5, "OUT2", "VSS", "VSS"),
+    m1_row = [nmos(0.45, 40, "MID", "OUT1", "S1"), nmos(0.45, 40, "REP", "GATE_REP", "MR1A")]
+    m2_row = [nmos(1.2, 12, "OUT2", "OUT1", "MID"), nmos(1, 12, "MID", "GATE_REP", "REP"),
+              nmos(0.6, 12, "GATE_REP", "GATE_REP", "REP"), nmos(1, 0.5, "OUT2", "VSS", "VSS"),
               nmos(1, 4, "DRAIN_A", "DRAIN_A", "VSS"), nmos(1, 4, "LOOP", "DRAIN_A", "VSS"),
               nmos(1, 4, "DRAIN_B", "DRAIN_B", "VSS"), nmos(1, 4, "MIRROR", "DRAIN_B", "VSS")]
-    replica_row = [nmos(0.3, 40, "MR1B", "GATE_REP", "VSS"), nmos(0.3, 40, "MR1A", "GATE_REP", "MR1B")]
+    replica_row = [nmos(0.45, 40, "MR1B", "GATE_REP", "MRS"), nmos(0.45, 40, "MR1A", "GATE_REP", "MR1B")]
 
     rows = [units_p, m1_row, m2_row, replica_row]
     layout = Layout("fujrel_stack", 85.0, rows)
@@ -313,13 +312,18 @@ def draw_stack():
 
     # Rf and Cf under the sense fold, so that LOOP stays short
     x0 = 51.25
-    x, bottom, base = draw_resistor(layout, "rsil", 4, 25, "LOOP", x0)
+    base, [(x, bottom)] = draw_resistor(layout, "rsil", [(4, "LOOP")], 25, x0)
     draw_loop_capacitor(layout, x0 + 17.0, x, bottom, base)
     layout.row(replica_row)
 
+    # M1's source resistor and the replica's, three times as long, in one row of equal rhigh units
+    base, ends = draw_resistor(layout, "rhigh", [(14, "S1"), (42, "MRS")], 21, pitch=1.4)
+    for x, bottom in ends:
+        layout.stub(x, bottom, base - 4.2, width=0.3)
+
     # The sense amplifier's nets and MID rise among their devices; the rest join on spines at the left.
     # NBIAS joins nothing in this cell, and stays a labelled port for the core's port list.
-    layout.spines(["REP", "GATE_REP", "OUT2", "TAIL", "MR1A", "GATE3", "OUT1", "PBIAS", "VDD", "VSS"],
+    layout.spines(["REP", "GATE_REP", "OUT2", "TAIL", "MR1A", "S1", "MRS", "GATE3", "OUT1", "PBIAS", "VDD", "VSS"],
                   risers={"MID": 24.5, "DRAIN_A": 43.0, "DRAIN_B": 50.5, "LOOP": x0 + 2.75, "MIRROR": 57.5})
     x, y = layout.spine_tops["VSS"]
     x -= SPINE_PITCH
@@ -404,7 +408,7 @@ def draw_bias():
     draw_capacitor(layout, logic, 76.0)
     layout.row(replica_foot)
     layout.row(pair)
-    x, bottom, base = draw_resistor(layout, "rppd", 18, 51, "RS")
+    base, [(x, bottom)] = draw_resistor(layout, "rppd", [(18, "RS")], 51)
     layout.stub(x, bottom, base - 3.2, width=0.3)
 
     layout.spines(["OK_N", "LIVE", "STRONG", "REPLICA", "BIAS_OK", "DEAD", "VC", "VM", "DU1", "DU2", "RN1", "X",
@@ -439,23 +443,25 @@ def top_plate_to(layout, x, y, to_y):
     return x + 11.18
 
 
-def draw_resistor(layout, kind, count, length, first, x0=0.0):
-    """count equal units in series in one row from x0, a dummy at each end, between two tie strips.
+def draw_resistor(layout, kind, chains, length, x0=0.0, pitch=RESISTOR_PITCH):
+    """Chains of equal units in series in one row from x0, a dummy at each end, between two tie strips.
 
-    The first unit's bottom end goes out on a track of the net first. Returns the bottom end of the last unit,
-    which is free for an even count, and the base of the units."""
+    Each chain is (count, first), and its first unit's bottom end goes out on a track of the net first, each chain's
+    track a pitch below the one before. Returns the base of the units and, for each chain, the bottom end of its
+    last unit, which is free for an even count."""
     unit = kit_cell(kind, w="0.5u", l=f"{length}u", b="0")
     pads = sorted(boxes(unit, METAL1), key=lambda box: box[0][1])
     bottom_pad, top_pad = pads[0], pads[-1]
     bottom_end, top_end = [(pad[0][1] + pad[1][1]) / 2 for pad in (bottom_pad, top_pad)]
+    count = sum(size for size, _ in chains)
     top_y = layout.y - 1.0
     base = top_y - 2.0 - top_pad[1][1]
-    bottom_y = base - 3.2
-    width = (count + 2) * RESISTOR_PITCH + 1.0
+    bottom_y = base - 2.2 - len(chains) * TRACK_PITCH
+    width = (count + 2) * pitch + 1.0
     layout.tap_strip("ptap1", "VSS", top_y, x_left=x0 - 0.5, x_right=x0 + width)
     ends = []
     for n in range(count + 2):
-        x = x0 + 0.5 + n * RESISTOR_PITCH
+        x = x0 + 0.5 + n * pitch
         layout.place(unit, x, base)
         ends.append((x + 0.25, base + bottom_end, base + top_end))
 
@@ -464,22 +470,25 @@ def draw_resistor(layout, kind, count, length, first, x0=0.0):
         layout.stub(x, top, top_y, width=0.3)
         layout.stub(x, bottom, bottom_y, width=0.3)
 
-    # series straps, alternately at the top and the bottom
-    for n in range(1, count):
-        x, bottom, top = ends[n]
-        y = top if n % 2 else bottom
-        layout.shape(METAL1, x - 0.23, y - 0.15, x + RESISTOR_PITCH + 0.23, y + 0.15)
-
-    # the first unit's free end on its track
-    x, bottom, _ = ends[1]
-    layout.stub(x, bottom, base - 1.5, width=0.3)
-    layout.via("Metal1", "Metal2", x, base - 1.5)
-    layout.track(first, base - 1.5, x, x)
+    # series straps, alternately at the top and the bottom, and each chain's free first end on its track
+    free, start = [], 1
+    for number, (size, first) in enumerate(chains):
+        for n in range(1, size):
+            x, bottom, top = ends[start + n - 1]
+            y = top if n % 2 else bottom
+            layout.shape(METAL1, x - 0.23, y - 0.15, x + pitch + 0.23, y + 0.15)
+        x, bottom, _ = ends[start]
+        track_y = base - 1.5 - number * TRACK_PITCH
+        layout.stub(x, bottom, track_y, width=0.3)
+        layout.via("Metal1", "Metal2", x, track_y)
+        layout.track(first, track_y, x, x)
+        x, bottom, _ = ends[start + size - 1]
+        free.append((x, bottom))
+        start += size
 
     layout.tap_strip("ptap1", "VSS", bottom_y, x_left=x0 - 0.5, x_right=x0 + width)
     layout.y = bottom_y - 1.3
-    x, bottom, _ = ends[count]
-    return x, bottom, base
+    return base, free
 
 
 def write_cells(draws, description):
