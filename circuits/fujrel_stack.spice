@@ -90,7 +90,7 @@ XRR42 RR42 VSS VSS rhigh w=0.5u l=21u
 * With OUT1 low, M1 and M2 are off and MID has no conductance of its own, so the loop sees two integrators and
 * limit-cycles. This channel holds MID at REP there, and damps the OUT2 pole and zero that MID sees at the trip.
 * It carries no current once MID sits at REP, and its gate on GATE_REP makes it track M2 over the corners.
-XTIE MID GATE_REP REP VSS sg13_lv_nmos w=1u l=12u ; five sixths of M2's width, so the loop's DC gain is 10 to 17 dB and it crosses over below the OUT2 step
+XTIE MID GATE_REP REP VSS sg13_lv_nmos w=1u l=12u ; five sixths of M2's width, so the loop's DC gain is 11 to 17 dB and it crosses over below the OUT2 step
 
 * sense pair and tail
 XTS1 TAIL PBIAS TS1 VDD sg13_lv_pmos w=2u l=4u ; four units in series, a quarter of the current

@@ -333,3 +333,8 @@ built yet, and stay open with it.
        capacitance.
      - the clean-clone run of .ci/run at commit 027252f: 27.7 minutes and
        155 CPU-minutes on 8 cores (doc/design_notes.md)
+   * - At ff, 85 C with wcs passives OUT1 sits 23 mV above INT, and the noise
+       reaches 392 uV rms.
+     - serious
+     - M1's source resistor lifts OUT1, and a narrower M2 stays saturated.
+     - noise and pair_cascode_margin, every corner and crossing

@@ -34,6 +34,8 @@ CHARACTERISTICS = [
     ("Force-pin sweep less rail sweep", "fujrel", ["tester_match", "tester_match_mismatch"], "transistors"),
     ("nRST edges on the exit from test mode", "fujrel", ["tester_exit_edges"], "transistors and logic"),
     ("Phase margin of the dc-control loop", "fujrel", ["dcc_phase_margin", "dcc_phase_margin_ranges"], "transistors"),
+    ("Smaller cascode drain-source voltage in the input pair less 4.3 kT/q, at the trip point", "fujrel",
+     ["pair_cascode_margin"], "transistors"),
     ("Model falling trip less the transistors'", "fujrel", ["model_agreement"], "model and transistors"),
     ("Gain of the input pair", "core", ["pair_gain"], "extracted cell"),
     ("Least fall of the trip point from one of the 32 codes to the next", "core", ["divider_step_min"], "extracted cell"),

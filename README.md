@@ -2,7 +2,7 @@
 
 Fujrel is a brown-out and power-on-reset monitor for the 1.2 V core rail of a battery-powered wearable on IHP SG13G2. It holds the active-low reset NRST while the rail is below its trip point, which is trimmed to 1.08 V on the falling edge, and releases NRST 20 to 80 us after the rail has risen past the rising trip point. A test mode lets a production tester sweep a force pin in place of the rail, so that the trip point can be measured and trimmed without collapsing the chip's own supply. Every circuit is hand-written SPICE on sg13_lv devices and runs in ngspice with the PDK's models. The test-mode logic is SystemVerilog, and a Verilog-A model of the whole monitor carries the records that are too long for transistors. The user guide is the [datasheet](doc/datasheet.md), and the [tester procedure](doc/tester_procedure.md) tells a production tester how to trim the part.
 
-The comparator amplifies with a stacked three-transistor gain stage and its dc-control loop, after the "three-transistor" high-gain amplifier in SSCS Circuit Analysis and Design Contest: The Winners of the 2022 Edition (IEEE Solid-State Circuits Magazine). Two stacked NMOS devices, M1 and M2, share the gate OUT1. An injector M3 feeds their midpoint MID, and a slow loop regulates MID so that M1 stays saturated. Above the loop's crossover M3's gate is held by Cf, and both devices amplify in one branch.
+The comparator amplifies with a stacked three-transistor gain stage and its dc-control loop, after the "three-transistor" high-gain amplifier in SSCS Circuit Analysis and Design Contest: The Winners of the 2022 Edition (IEEE Solid-State Circuits Magazine). Two stacked NMOS devices, M1 and M2, share the gate OUT1. An injector M3 feeds their midpoint MID, and a slow loop holds MID at the level of a replica of the stack. Above the loop's crossover M3's gate is held by Cf, and both devices amplify in one branch. A resistor under M1 lifts the balanced OUT1, so that the input pair's cascodes stay saturated at every corner and crossing (row pair_cascode_margin).
 
 ## Block diagram
 
@@ -27,33 +27,33 @@ The divider is 171 equal rhigh units of 14.0 kohm at blank fuses. Coarse codes 0
 
 ## Current budget
 
-Measured by the supply bench (fujrel/supply.py) in the sign-off run of commit 027252f in a clean clone, with all six cells extracted. The bench simulates the top as it is: ngspice's .probe puts a zero-volt source at each block instance's VDD terminal, and the bench averages each after release (GOOD) and with the rail held at 1.0 V (BAD). tt and slow_cold run at 1.2 V, fast_hot at 1.32 V.
+Measured by the supply bench (fujrel/supply.py) in the sign-off run of commit 1d83dcd in a clean clone, with all six cells extracted. The bench simulates the top as it is: ngspice's .probe puts a zero-volt source at each block instance's VDD terminal, and the bench averages each after release (GOOD) and with the rail held at 1.0 V (BAD). tt and slow_cold run at 1.2 V, fast_hot at 1.32 V.
 
 | Block | Budget | tt, GOOD (BAD) | slow_cold, GOOD (BAD) | fast_hot, GOOD (BAD) |
 |---|---|---|---|---|
 | divider | 0.50 uA | 503.2 (436.8) nA | 362.4 (314.8) nA | 933.0 (733.8) nA |
-| pair | 0.53 uA | 520.0 (515.0) nA | 370.7 (364.9) nA | 766.3 (746.6) nA |
-| stack | 0.43 uA | 137.0 (299.0) nA | 86.3 (225.5) nA | 241.0 (417.4) nA |
+| pair | 0.53 uA | 519.6 (508.4) nA | 370.4 (360.6) nA | 765.9 (736.0) nA |
+| stack | 0.43 uA | 137.2 (295.8) nA | 87.4 (219.4) nA | 240.2 (412.9) nA |
 | bias | 0.37 uA | 356.4 (336.9) nA | 267.1 (254.2) nA | 590.0 (493.1) nA |
-| Schmitt trigger | 0.17 uA, with the delay | 0.6 (0.4) nA | 0.0 (0.1) nA | 42.1 (66.2) nA |
-| delay |  | 1.4 (25.6) nA | 0.3 (18.7) nA | 46.9 (58.1) nA |
-| total from the rail | 2.00 uA | 1.518 (1.614) uA | 1.087 (1.178) uA | 2.619 (2.515) uA |
+| Schmitt trigger | 0.17 uA, with the delay | 0.6 (8.8) nA | 0.0 (0.1) nA | 41.8 (475.4) nA |
+| delay |  | 1.4 (25.6) nA | 0.2 (18.7) nA | 46.9 (58.1) nA |
+| total from the rail | 2.00 uA | 1.518 (1.612) uA | 1.088 (1.168) uA | 2.618 (2.909) uA |
 
-The budget is the plan's share at tt. The stack's share is its 0.40 uA and 0.03 uA moved from the 0.20 uA of the Schmitt trigger and the delay, because the stack draws 417 nA while BAD at fast_hot and the other two use a few nanoamps at tt; row stack_budget holds the stack's current while BAD within 430 nA at every corner. The pair takes 0.03 uA of the bias's share, because its cascoded inputs raise the tail node and the tail units carry about 4 % more than their mirror. The divider, the pair and the bias exceed their tt shares at fast_hot, where the rail is 1.32 V and the rhigh and rppd units are at their low-resistance corner and 85 C; the specification's supply-current row holds the total at tt (1.518 uA against 4 uA).
+The budget is the plan's share at tt. The stack's share is its 0.40 uA and 0.03 uA moved from the 0.20 uA of the Schmitt trigger and the delay, because the stack draws 413 nA while BAD at fast_hot and the other two draw 2 nA after release and 34 nA while BAD at tt; row stack_budget holds the stack's current while BAD within 430 nA at every corner. With the rail held at 1.0 V at fast_hot the stack holds OUT2 at 0.33 V rather than near VSS, because the stack current flows through M1's source resistor, and the Schmitt trigger's input devices draw 475 nA there. The pair takes 0.03 uA of the bias's share, because its cascoded inputs raise the tail node and the tail units carry about 4 % more than their mirror. The divider, the pair and the bias exceed their tt shares at fast_hot, where the rail is 1.32 V and the rhigh and rppd units are at their low-resistance corner and 85 C; the specification's supply-current row holds the total at tt (1.518 uA against 4 uA).
 
 ## Layout
 
 ![The macro fujrel_top, rendered from its GDS by scripts/render_layout.py](doc/layout/fujrel_top.png)
 
-The macro measures 405.8 um by 186.5 um (0.0757 mm2). layout/core.py draws the pair, the stack and the bias, and layout/divider.py, layout/schmitt.py and layout/delay.py draw the other three cells, each from the kit's PCells with straight tracks of its own. layout/macro.py places the six cells and joins them, and layout/lef.py writes the macro's LEF abstract from its drawn pins. `make gds` writes every cell and the macro to build/gds and the LEF to build/lef/fujrel_top.lef. scripts/render_layout.py renders the pictures in doc/layout from the GDS with the kit's layer colours.
+The macro measures 405.8 um by 206.5 um (0.0838 mm2). layout/core.py draws the pair, the stack and the bias, and layout/divider.py, layout/schmitt.py and layout/delay.py draw the other three cells, each from the kit's PCells with straight tracks of its own. layout/macro.py places the six cells and joins them, and layout/lef.py writes the macro's LEF abstract from its drawn pins. `make gds` writes every cell and the macro to build/gds and the LEF to build/lef/fujrel_top.lef. scripts/render_layout.py renders the pictures in doc/layout from the GDS with the kit's layer colours.
 
 The divider, the Schmitt trigger and the delay stand mirrored in the left column with their ports facing one channel of Metal3 trunks, and the pair and the stack face the same channel from the right, so that TAP, OUT2 and BAD stay short. The bias has a channel of its own. Metal4 tracks run from each trunk to its ports and join the two channels under the cells, and VDD and VSS run as 2 um trunks and tracks. In the shared channel the rails lie between the digital trunks (BAD, TRIM4..0, TEST_EN, NRST, TOUT) and the analog ones (TAP, VREF). The analog pins (VREF, FORCE) are on the south edge, and the digital pins and the supplies on the north edge.
 
 | Cell | Size | Matching and placement |
 |---|---|---|
 | divider | 115.3 x 81.9 um | 174 rhigh units in three rows of 58 at a 1.4 um pitch, a dummy at each end of every row, the hysteresis segment and the tap units inside the middle row, each tap gate above its unit, the fine trim at the end of the top row (each half unit a pair of neighbours, then the TRIM4 unit) with its two switches and their inverters beside it, the VDD and FORCE switches side by side in one orientation |
-| pair | 104.7 x 70.0 um | input pair and cascodes, mirror and self-cascodes in common-centroid rows with dummies at both ends |
-| stack | 101.2 x 96.9 um | M3, M1 and M2 one above the other, the sense PMOS over their NMOS fold with MID and the sense nets rising among their devices, Cf with its rsil (four units of 25 um, a dummy at each end) under the fold |
+| pair | 104.7 x 62.6 um | input pair and cascodes, mirror and self-cascodes in common-centroid rows with dummies at both ends |
+| stack | 103.6 x 124.3 um | M3, M1 and M2 one above the other, the sense PMOS over their NMOS fold with MID and the sense nets rising among their devices, Cf with its rsil (four units of 25 um, a dummy at each end) under the fold, and M1's and the replica's resistors (14 and 42 rhigh units of 21 um) in one row at a 1.4 um pitch with a dummy at each end |
 | bias | 136.6 x 158.5 um | the 1 to 4 pair as a centroid row (dummy, A A B A A, dummy), 18 rppd units in one row with a dummy at each end |
 | Schmitt trigger | 30.7 x 41.7 um | one PMOS row over one NMOS row, BAD on one spine beside VDD and away from TOUT |
 | delay | 45.5 x 59.8 um | the charge mirror's four units in one row between dummies, the 1.6 pF cap_cmim over the logic rows with the clear switches at the end of the NMOS row under its plate |
@@ -64,7 +64,7 @@ signoff/core.toml judges the DRC, LVS and extraction of every cell and one or tw
 
 <!-- results: generated by scripts/results_table.py, do not edit by hand -->
 
-Figures of the sign-off run of commit 027252f in a clean clone (.ci/run on 8 cores with an empty HOME: 27.7 minutes and 155 CPU-minutes for the whole of CI). The rows of configuration fujrel simulate the monitor with all six cells extracted one by one and joined by the schematic top, those of configuration macro run on the extraction of the whole drawn macro, tracks between the cells included, and those of configuration core judge each drawn cell alone from its extraction. The logic rows come from Icarus and the OpenROAD flow, and model_agreement and model_hysteresis from the Verilog-A model.
+Figures of the sign-off run of commit 1d83dcd in a clean clone (.ci/run on 8 cores with an empty HOME: 26.5 minutes and 148 CPU-minutes for the whole of CI). The rows of configuration fujrel simulate the monitor with all six cells extracted one by one and joined by the schematic top, those of configuration macro run on the extraction of the whole drawn macro, tracks between the cells included, and those of configuration core judge each drawn cell alone from its extraction. The logic rows come from Icarus and the OpenROAD flow, and model_agreement and model_hysteresis from the Verilog-A model.
 
 Configuration core, verdict PASS:
 
@@ -75,9 +75,9 @@ Configuration core, verdict PASS:
 | divider_step_min | met | 1.56288 mV (at least 1.5) at slow_cold; 3 values from 1.5629 to 1.6559 |
 | divider_step_max | met | 3.32719 mV (at most 3.5) at tt; 3 values from 3.3117 to 3.3272 |
 | divider_fine_switch | met | 0.148974 mV (at most 0.2) at fast_hot; 3 values from 0.046052 to 0.14897 |
-| pair_gain | met | 22.59617 dB (at least 20) at fast_hot; 3 values from 22.596 to 40.474 |
+| pair_gain | met | 40.75046 dB (at least 20) at fast_hot; 3 values from 40.75 to 43.249 |
 | bias_branch_current | met | 90.8791 nA (at least 70, at most 250) at slow_cold; 3 values from 90.879 to 171.41 |
-| stack_phase_margin | met | 84.5037 deg (at least 65) at tt; 3 values from 84.504 to 100.39 |
+| stack_phase_margin | met | 71.7347 deg (at least 65) at tt; 3 values from 71.735 to 88.746 |
 | schmitt_bad_fall | met | 67.2718 % of VDD (at least 60, at most 85) at tt; 3 values from 67.272 to 67.927 |
 | schmitt_bad_rise | met | 53.508 % of VDD (at least 15, at most 55) at fast_hot; 3 values from 43.856 to 53.508 |
 | delay_release_time | met | 37.0193 us (at least 30, at most 53) at tt vdd=1.2; 6 values from 37.019 to 45.807 |
@@ -87,60 +87,61 @@ Configuration fujrel, verdict PASS:
 
 | Row | Status | Figure, limit and corner |
 |---|---|---|
-| trip_fall_untrimmed | met | 1.092838 V (at least 1.04, at most 1.12) at fast_hot sample 5; 30 values from 1.0729 to 1.0928 |
-| trip_fall_trimmed | met | -5.597 mV (at least -12, at most 12) at tt sample 1; 10 values from -5.597 to 4.229 |
-| hysteresis | met | 40.3636 mV (at least 30, at most 60) at fast_hot; 3 values from 40.364 to 45.07 |
-| noise | met | 133.874 uV rms (at most 300) at fast_hot; 3 values from 43.207 to 133.87 |
-| assert | met | 2.13723 us (at most 5) at slow_cold; 3 values from 1.7143 to 2.1372 |
-| low_ramp_10u | met | 0.0135604 % of rail (at most 10) at fast_hot; 6 values from 0.011821 to 0.01356 |
-| release_ramp_10u | met | 32.2648 us (at least 20, at most 80) at fast_hot; 9 values from 32.265 to 59.273 |
-| low_ramp_1m | met | 0.00539789 % of rail (at most 10) at fast_hot; 3 values from 0.0024899 to 0.0053979 |
-| release_ramp_1m | met | 30.7409 us (at least 20, at most 80) at fast_hot; 3 values from 30.741 to 60.887 |
-| tester_match | met | 1.022 mV (at least -3, at most 3) at tt; 3 values from 0.137 to 1.022 |
-| supply_current | met | 1.51844 uA (at most 4) at tt |
-| dcc_phase_margin | met | 94.0723 deg (at least 60) at tt; 3 values from 94.072 to 102.84 |
-| bias_startup_10u | met | 0.698816 V (at most 0.9) at slow_cold; 6 values from 0.42756 to 0.69882 |
-| bias_startup_1m | met | 0.60665 V (at most 0.9) at slow_cold; 3 values from 0.50038 to 0.60665 |
+| trip_fall_untrimmed | met | 1.069261 V (at least 1.04, at most 1.12) at slow_cold sample 7; 30 values from 1.0693 to 1.0872 |
+| trip_fall_trimmed | met | -5.491 mV (at least -12, at most 12) at tt sample 4; 10 values from -5.491 to 4.637 |
+| hysteresis | met | 42.4461 mV (at least 30, at most 60) at fast_hot; 3 values from 42.446 to 44.637 |
+| noise | met | 67.9508 uV rms (at most 300) at fast_hot; 3 values from 57.531 to 67.951 |
+| assert | met | 2.12285 us (at most 5) at slow_cold; 3 values from 1.7198 to 2.1229 |
+| low_ramp_10u | met | 0.0135661 % of rail (at most 10) at fast_hot; 6 values from 0.011824 to 0.013566 |
+| release_ramp_10u | met | 30.9698 us (at least 20, at most 80) at fast_hot; 9 values from 30.97 to 56.787 |
+| low_ramp_1m | met | 0.00854328 % of rail (at most 10) at fast_hot; 3 values from 0.0024913 to 0.0085433 |
+| release_ramp_1m | met | 30.1112 us (at least 20, at most 80) at fast_hot; 3 values from 30.111 to 59.01 |
+| tester_match | met | 1.354 mV (at least -3, at most 3) at fast_hot; 3 values from 1.187 to 1.354 |
+| supply_current | met | 1.51823 uA (at most 4) at tt |
+| dcc_phase_margin | met | 86.967 deg (at least 60) at slow_cold; 3 values from 86.967 to 98.95 |
+| bias_startup_10u | met | 0.699023 V (at most 0.9) at slow_cold; 6 values from 0.42711 to 0.69902 |
+| bias_startup_1m | met | 0.606704 V (at most 0.9) at slow_cold; 3 values from 0.50036 to 0.6067 |
 | function_typical | met | 0 count (at most 0) at tt |
 | function_corners | met | 0 count (at most 0) at tt; 3 values from 0 to 0 |
-| model_agreement | met | 0.272597 mV (at least -5, at most 5) at slow_cold; 3 values from 0.21296 to 0.2726 |
+| model_agreement | met | 0.224343 mV (at least -5, at most 5) at slow_cold; 3 values from 0.12758 to 0.22434 |
 | logic_bench | met | 0 count (at most 0) at tt |
 | logic_setup_slack | met | 8.8759 ns (at least 0) at tt |
 | logic_hold_slack | met | 0.1281 ns (at least 0) at tt |
 | logic_route | met | 0 count (at most 0) at tt |
+| pair_cascode_margin | met | 37.7489 mV (at least 0) at fast_hot; 3 values from 37.749 to 198.56 |
 | deep_brownout | met | 0 count (at most 0) at tt; 3 values from 0 to 0 |
-| testmode_powerdown_nrst | met | 0.0135612 % of rail (at most 10) at fast_hot; 3 values from 0.011822 to 0.013561 |
-| testmode_powerdown_cap | met | 7.25836 mV (at most 60) at slow_cold; 3 values from 4.6089 to 7.2584 |
-| low_ramp_test_flag_set | met | 0.0135147 % of rail (at most 10) at fast_hot; 3 values from 0.012111 to 0.013515 |
-| low_ramp_test_flag_clear | met | 0.0133959 % of rail (at most 10) at fast_hot; 3 values from 0.01211 to 0.013396 |
+| testmode_powerdown_nrst | met | 0.0135667 % of rail (at most 10) at fast_hot; 3 values from 0.011824 to 0.013567 |
+| testmode_powerdown_cap | met | 7.26504 mV (at most 60) at slow_cold; 3 values from 4.5664 to 7.265 |
+| low_ramp_test_flag_set | met | 0.0135175 % of rail (at most 10) at fast_hot; 3 values from 0.012119 to 0.013518 |
+| low_ramp_test_flag_clear | met | 0.0133984 % of rail (at most 10) at fast_hot; 3 values from 0.012119 to 0.013398 |
 | tester_exit_edges | met | 0 count (at most 0) at tt; 3 values from 0 to 0 |
 | tester_steps | met | 0 count (at most 0) at tt; 3 values from 0 to 0 |
-| release_rail_span | met | 30.4664 us (at least 20, at most 80) at fast_hot vdd=1.2; 18 values from 30.466 to 63.749 |
-| hysteresis_code0 | met | 50.9294 mV (at least 30, at most 60) at slow_cold trim0=0 trim1=0 trim2=0 trim3=0 trim4=0; 3 values from 46.137 to 50.929 |
-| hysteresis_code7 | met | 36.1707 mV (at least 30, at most 60) at fast_hot trim0=1 trim1=1 trim2=1 trim3=1 trim4=1; 3 values from 36.171 to 40.48 |
-| hysteresis_mismatch | met | 41.8833 mV (at least 30, at most 60) at tt sample 2; 10 values from 41.883 to 44.243 |
-| tester_match_mismatch | met | 1.121 mV (at least -3, at most 3) at tt sample 8; 10 values from 0.929 to 1.121 |
-| early_good_margin | met | 200.86 mV (at least 20) at slow_cold; 6 values from 200.86 to 308.44 |
-| assert_code7 | met | 2.86841 us (at most 5) at slow_cold trim0=1 trim1=1 trim2=1 trim3=1 trim4=1; 3 values from 2.1601 to 2.8684 |
+| release_rail_span | met | 28.7738 us (at least 20, at most 80) at fast_hot vdd=1.2; 18 values from 28.774 to 61.9 |
+| hysteresis_code0 | met | 50.7368 mV (at least 30, at most 60) at slow_cold trim0=0 trim1=0 trim2=0 trim3=0 trim4=0; 3 values from 48.358 to 50.737 |
+| hysteresis_code7 | met | 37.7976 mV (at least 30, at most 60) at fast_hot trim0=1 trim1=1 trim2=1 trim3=1 trim4=1; 3 values from 37.798 to 39.825 |
+| hysteresis_mismatch | met | 42.8382 mV (at least 30, at most 60) at tt sample 6; 10 values from 42.838 to 44.848 |
+| tester_match_mismatch | met | 1.303 mV (at least -3, at most 3) at tt sample 8; 10 values from 1.084 to 1.303 |
+| early_good_margin | met | 103.226 mV (at least 20) at slow_cold; 6 values from 103.23 to 429.96 |
+| assert_code7 | met | 2.67122 us (at most 5) at slow_cold trim0=1 trim1=1 trim2=1 trim3=1 trim4=1; 3 values from 2.0989 to 2.6712 |
 | function_code7 | met | 0 count (at most 0) at tt trim0=1 trim1=1 trim2=1 trim3=1 trim4=1; 3 values from 0 to 0 |
-| stack_settle | met | 0.00287096 mV (at most 1) at slow_cold; 6 values from 2.6796e-05 to 0.002871 |
-| dcc_phase_margin_ranges | met | 80.1991 deg (at least 60) at fast_hot temp=-20 vdd=1.2; 12 values from 80.199 to 102.84 |
-| stack_budget | met | 417.445 nA (at most 430) at fast_hot; 3 values from 225.54 to 417.44 |
-| model_hysteresis | met | 39.6523 mV (at least 30, at most 60) at fast_hot; 3 values from 39.652 to 44.479 |
-| trim_fine_error | met | -1.279 mV (at least -3.8, at most 3.8) at tt sample 9; 10 values from -1.279 to 1.172 |
-| trim_fine_error_cold | met | 2.001 mV (at least -3.8, at most 3.8) at tt sample 3; 10 values from -0.898 to 2.001 |
-| trim_fine_error_hot | met | -2.928 mV (at least -3.8, at most 3.8) at tt sample 9; 10 values from -2.928 to 0.108 |
-| tester_final_error | met | 1.427 mV (at least -3.8, at most 3.8) at fast_hot; 3 values from -0.175 to 1.427 |
-| tester_final_error_mismatch | met | 1.557 mV (at least -3.8, at most 3.8) at tt sample 3; 10 values from -1.179 to 1.557 |
+| stack_settle | met | 0.00193189 mV (at most 1) at slow_cold; 6 values from 2.5212e-05 to 0.0019319 |
+| dcc_phase_margin_ranges | met | 82.7244 deg (at least 60) at fast_hot temp=-20 vdd=1.2; 12 values from 82.724 to 98.95 |
+| stack_budget | met | 412.926 nA (at most 430) at fast_hot; 3 values from 219.45 to 412.93 |
+| model_hysteresis | met | 42.1046 mV (at least 30, at most 60) at fast_hot; 3 values from 42.105 to 44.086 |
+| trim_fine_error | met | 1.523 mV (at least -3.8, at most 3.8) at tt sample 2; 10 values from -0.538 to 1.523 |
+| trim_fine_error_cold | met | 1.871 mV (at least -3.8, at most 3.8) at tt sample 2; 10 values from -0.368 to 1.871 |
+| trim_fine_error_hot | met | -0.879 mV (at least -3.8, at most 3.8) at tt sample 6; 10 values from -0.879 to 0.856 |
+| tester_final_error | met | 0.758 mV (at least -3.8, at most 3.8) at tt; 3 values from -0.258 to 0.758 |
+| tester_final_error_mismatch | met | 1.05 mV (at least -3.8, at most 3.8) at tt sample 1; 10 values from -0.937 to 1.05 |
 
 Configuration macro, verdict PASS:
 
 | Row | Status | Figure, limit and corner |
 |---|---|---|
 | macro_function | met | 0 count (at most 0) at tt; 3 values from 0 to 0 |
-| macro_release | met | 32.2126 us (at least 20, at most 80) at fast_hot; 9 values from 32.213 to 59.357 |
-| macro_low_ramp | met | 0.0232837 % of rail (at most 10) at fast_hot; 6 values from 0.015577 to 0.023284 |
-| macro_early_good_margin | met | 211.411 mV (at least 20) at slow_cold; 6 values from 211.41 to 330.31 |
+| macro_release | met | 30.9236 us (at least 20, at most 80) at fast_hot; 9 values from 30.924 to 56.995 |
+| macro_low_ramp | met | 0.0230451 % of rail (at most 10) at fast_hot; 6 values from 0.017222 to 0.023045 |
+| macro_early_good_margin | met | 97.9227 mV (at least 20) at slow_cold; 6 values from 97.923 to 451.04 |
 | corners | met | tt, slow_cold, fast_hot |
 
 <!-- end of results -->
@@ -189,11 +190,11 @@ On a fresh machine two commands do all the set-up:
     make cycle      # simulates the extracted macro through the power cycle at tt and writes doc/cycle_tt.png
     make check      # runs the Python tests, builds the layouts and the LEF and runs signoff run on every configuration in signoff/
 
-Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). .ci/run runs `make cycle`, then `make check`, as a new user would. Other targets run outside CI: `make crossings` runs each block's shortest bench at seven crossings outside the three corners, with all six cells extracted as in the sign-off, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner on the schematics. `make gds` builds the layouts and the LEF alone, and `make pictures` renders doc/layout from them. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/. `make model-noise`, `make model-temp` and `make model-immunity` run the model's long records (a slow ramp with the rail noise added, every trim code over temperature, and the depth of a rail dip that asserts NRST against its length, with three points on transistors) into runs/. With `SCHEMATIC=1` they run every cell's schematic, and the record's first line says so. `make logic` and `make flow` run the logic's Icarus bench and its OpenROAD flow alone. `make datasheet-runs` then `make datasheet` redraw the datasheet's plots.
+Both install the Python packages into a virtual environment under build/venv, made from the kit tools' Python ($PYTHON_EXE, which has the klayout module). .ci/run runs `make cycle`, then `make check`, as a new user would. Other targets run outside CI: `make crossings` runs each block's shortest bench and the noise bench at seven crossings outside the three corners, with all six cells extracted as in the sign-off, judges the rows of benches/crossings.toml (noise and pair_cascode_margin) there, and records the results, failures too, in runs/crossings.txt. `make blocks CORNER=slow_cold` runs the block benches at one corner on the schematics. `make gds` builds the layouts and the LEF alone, and `make pictures` renders doc/layout from them. `make stack-ac` runs the stack's AC response with the loop closed and with M3's gate held, and `make cf-sweep` the loop's phase margin against Cf, both at the three corners on the schematics without wire loads; they record their results, failures too, in runs/. `make tables` rebuilds the gm/ID and delay tables in tables/. `make model-noise`, `make model-temp` and `make model-immunity` run the model's long records (a slow ramp with the rail noise added, every trim code over temperature, and the depth of a rail dip that asserts NRST against its length, with three points on transistors) into runs/. With `SCHEMATIC=1` they run every cell's schematic, and the record's first line says so. `make logic` and `make flow` run the logic's Icarus bench and its OpenROAD flow alone. `make datasheet-runs` then `make datasheet` redraw the datasheet's plots.
 
 ![VDD, NRST and BAD, then the timing capacitor and BIAS_OK, through the power cycle at tt](doc/cycle_tt.png)
 
-The plot comes from `make cycle` in the clean-clone run of commit 027252f, on the extraction of the whole macro.
+The plot comes from `make cycle` in the clean-clone run of commit 1d83dcd, on the extraction of the whole macro.
 
 ## Verification
 
@@ -203,7 +204,7 @@ The plot comes from `make cycle` in the clean-clone run of commit 027252f, on th
 |---|---|---|
 | trip | a slow ramp down through the falling trip window of one code, placed by the code's nominal trip point, up to its decision, then a slow ramp up placed 20 to 75 mV above the fall that it measured, up to 10 us past its decision, read by fujrel/trip.py | fall_v, rise_v, hyst_mv |
 | trim | the falling trip point at mid code, then at each coarse code that mid code's trip scaled by the ratios puts within 12.5 mV of 1.080 V, then at the fine settings of the coarse code just above 1.080 V that its trip puts within 3.5 mV, each in a slot of one transient a sample that starts 1 us after the decision before it; the measured code nearest 1.080 V among the coarse codes (error_mv) and among all (fine_error_mv), and the latter at -20 and 85 C (fujrel/trim.py) | error_mv, code, fine_error_mv, fine_code, fine_error_cold_mv, fine_error_hot_mv |
-| noise | balance found by a DC sweep of the rail with the hysteresis held at GOOD, then .noise over 10 Hz to 1 MHz | rail_uv, dc_gain_db, gain_peak_db |
+| noise | balance found by a DC sweep of the rail with the hysteresis held at GOOD, the drain-source voltages of the pair's cascodes there, then .noise over 10 Hz to 1 MHz | rail_uv, dc_gain_db, gain_peak_db, cascode_margin_mv |
 | loop | loop gain of the dc-control loop at that balance, opened at M3's gate | pm_deg, crossover_hz |
 | cycle | 10 us ramp, release, 1.0 V step with a 1 us edge, recovery, 1 us collapse, 10 us off, second ramp, then a drop to 1.00 V and a 0.5 mV/us rise from 1.06 V that finds the rising trip point, measured by fujrel/cycle.py | rise_v, assert_us, release_us, decision_lag_us, nrst_peak_pct, bias_start_v, early_good_margin_mv, errors |
 | slowramp | 1 ms ramp from 0 V, then the same slow rise | rise_v, release_us, nrst_peak_pct, bias_start_v, early_good_margin_mv |

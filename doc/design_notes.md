@@ -76,11 +76,11 @@ Fix: 5 fF of estimated wire load on every inner node of the Schmitt trigger, sec
 
 ## Tester error of 3.5 to 4 mV
 Cause: the kit's NMOS output conductance. The 120 mV rail change between the tester's 1.2 V and the trip reached only the diode side's drain, and the pair's 33 dB turned it into 2 to 2.7 mV at the tap. A cascode on the PMOS mirror alone changed nothing.
-Fix: self-cascodes on the input devices and on the mirror. The error is now 0.8 to 1.1 mV.
+Fix: self-cascodes on the input devices and on the mirror. The error was then 0.8 to 1.1 mV; with the lifted OUT1 ("Trip-point noise over its limit at ff, 85 C with wcs passives") it is 1.08 to 1.35 mV.
 
 ## Rising trip 14 mV late, hysteresis near 60 mV
 Cause: while BAD, OUT1 sat near VDD, the dc-control loop railed and MID fell to 0.1 V, leaving the large M2 in triode. Its gate charge, multiplied by OUT2's swing, had to be removed by gm times a small overdrive on the slow rising ramp.
-Fix: a long diode clamp from OUT1 into the pair's tail, which holds OUT1 near 0.8 V while BAD and carries a few nanoamps at the balance, and a smaller M2 (6u/12u). A clamp from OUT1 to OUT2 also worked but let the pair draw twice its tail while BAD. M2 at 4u/8u dropped the phase margin below 60 degrees.
+Fix: a long diode clamp from OUT1 into the pair's tail, which holds OUT1 near 0.8 V while BAD and carries a few nanoamps at the balance, and a smaller M2 (6u/12u). A clamp from OUT1 to OUT2 also worked but let the pair draw twice its tail while BAD. M2 at 4u/8u dropped the phase margin below 60 degrees. Both were changed later: M2 is 1.2u/12u and the clamp is gone ("Trip-point noise over its limit at ff, 85 C with wcs passives").
 
 ## Balance finder jumped across mid-rail
 Cause: at reltol=1e-6 fresh operating points failed at slow_cold, and one bad point could fake a crossing.
@@ -144,7 +144,7 @@ Fix: one n-well rectangle a well region, with tie strips across the whole cell.
 
 ## Pair gain low at fast_hot
 Cause: with OUT1 at the stack's 0.5 V threshold the input drain INT sits near 0.46 V, so the cascode XCT has about 40 mV across it and works near triode. Its gain is 22.6 dB at fast_hot on the extracted cell against 36.8 dB at tt, and it is steep in the OUT1 level.
-Fix: none yet. The cell's own row holds it at 20 dB at least, and the whole chain's rows are judged with it.
+Fix: M1's source resistor lifts OUT1 ("Trip-point noise over its limit at ff, 85 C with wcs passives"). The extracted cell's gain is 40.8 to 43.2 dB at the three corners with OUT1 at the stack's new 0.6 V threshold.
 
 ## Limit cycle of the dc-control loop in GOOD
 Cause: with OUT1 low, M1 and M2 are off, so MID has only its capacitance and the loop is two integrators. MID swung 0.17 to 0.38 V at about 125 kHz at slow_cold.
@@ -172,7 +172,7 @@ Fix: the sense PMOS sit over their NMOS fold, MID and the sense nets rise in Met
 
 ## Loop margin at ff, -20 C with wcs passives
 Cause: on the extracted core with the first tie (w=2u) the loop crossed over at 54 kHz, where the OUT2 step already lags MID by 35 to 40 deg, and kept 47.6 deg at this crossing (64.0 deg on the schematic with estimated wire loads). The same step cost 8 deg more there than with bcs passives.
-Fix: the tie is 5u wide. Its conductance at MID lowers the loop's DC gain from about 24 dB to 7 to 13 dB, so the loop crosses over at 15 to 29 kHz, below most of the step, with less of the dominant pole's lag. The extracted loop keeps 94.6 to 103.2 deg at the three corners, 80.4 to 103.2 deg at the six recorded crossings and 71.0 deg at this one. A 4u tie kept 62.2 deg here. MID still settles to microvolts in both holds. The cost: the stack draws 299 nA while BAD at tt (sign-off run of 6278e47) and 417 nA at fast_hot (supply bench alone), against 291 and 409 nA before, and the rail-referred noise at fast_hot rose from 104.8 uV rms (sign-off run of 9c2c663) to 136.2 uV rms (sign-off run of 6278e47), within the limit of 300 and the stretch of 150.
+Fix: the tie is 5u wide (1u since M2 became 1.2u wide, five sixths of M2's width as before). Its conductance at MID lowers the loop's DC gain from about 24 dB to 7 to 13 dB, so the loop crosses over at 15 to 29 kHz, below most of the step, with less of the dominant pole's lag. The extracted loop keeps 94.6 to 103.2 deg at the three corners, 80.4 to 103.2 deg at the six recorded crossings and 71.0 deg at this one. A 4u tie kept 62.2 deg here. MID still settles to microvolts in both holds. The cost: the stack draws 299 nA while BAD at tt (sign-off run of 6278e47) and 417 nA at fast_hot (supply bench alone), against 291 and 409 nA before, and the rail-referred noise at fast_hot rose from 104.8 uV rms (sign-off run of 9c2c663) to 136.2 uV rms (sign-off run of 6278e47), within the limit of 300 and the stretch of 150.
 
 ## Supply bench fed the rail from the force pin
 Cause: the force source's first segment ran linearly from 0 V at 0 us to the supply at 260 us, so during the 1.0 V hold FORCE stood near 1.21 V and at fast_hot pushed 3.2 uA through the force switch into the divider's top, and the held current read -0.73 uA.
@@ -258,3 +258,15 @@ Fix: the trim levels are sources of their own (benches/stimulus.spice), and ever
 Cause: the first CI run with the fine trim took 66 minutes. Every transient bench capped its time step at 100 ns, so a 1 ms run took at least 10,000 steps, each a full solve of the extracted monitor, and the fine trim added a search of about six codes and two temperatures a sample and a third sweep to the tester procedure.
 Fix, in part: the power-cycle, slow-ramp, brown-out, test-mode power-down, settling and supply benches take a largest step of 1 us. At tt on the extracted monitor (the work tree's sign-off run of commit 6ea01d2 at 100 ns, then `signoff sim signoff/fujrel.toml ... --corner tt --samples 2` at 1 us) the cycle's release moved by under 0.01 us, its rising trip by 10 uV and the supply currents by under 0.02 %. The benches that read a trip point on a slow ramp (trip, trim, tester and the model bench's transistor runs) keep 100 ns: with 1 us they moved a trip point by up to 50 uV, and in a clean-clone CI run five of their runs stopped with "Timestep too small" (trip at fast_hot, samples 4 and 5; trim at tt, samples 5 and 10; the model's transistors at fast_hot), where the same runs at 100 ns had passed. Two more changes were tried and not taken. KLU in place of Sparse gave the same trip points to the microvolt, but with the 1 us step six runs of a clean-clone CI stopped with "Timestep too small", .noise printed no output noise, and the loop bench's phase margin at tt moved from 94.07 to 97.51 deg. The trapezoidal method read the same trip at tt within 1 uV in 20 % less time, but stopped with "Timestep too small" on the trip bench at coarse code 7 with fine 11, on two tester samples and on one model sample. The clean-clone run of .ci/run at commit bb6fbca, with every configuration SIGNOFF PASS and no run stopped, took 57.5 minutes and 357 CPU-minutes on 8 cores, so CI stays over its time budget (signoff/pending).
 Fix, the rest: profiling the trip bench at tt showed its 144 s going to 11,069 accepted and 1,190 rejected time points, 102 s of it in the PSP device evaluation of the 475 transistors, so KLU could save only about a tenth; the step sat at its 100 ns cap except at power-up (about 1,900 points) and at each regenerative edge of the Schmitt trigger (260 to 650 points). The time therefore had to come from simulating less. The trip bench now stops 1 us after its falling decision, places the rising ramp from the fall it measured, and stops 10 us after its rising decision: the tt run ends at 459 us in place of 780 us, with the same trip points within 0.4 uV at tt, slow_cold and fast_hot at coarse codes 4, 0 and 7 with fine 11. The trim bench ends each slot's ramp 1 us after its decision and starts the next slot there, which moved the tt samples' fine errors by up to 30 uV. The tester bench's TCK and TDI pins lost their 1 pF: behind their 1 kohm source the RC tail was followed down to ngspice's charge tolerance and cost about 3,000 time points per key burst, and the pins reach only the logic's input bridges; the tester's figures at tt stayed the same (FORCE less rail 1.022 mV, final error 0.574 mV, code 15). The clean-clone run of .ci/run at commit 027252f (empty HOME, 8 cores, no other job on the machine) took 27.7 minutes and 155 CPU-minutes (9,253 s user and 63 s system), with every configuration SIGNOFF PASS and no run stopped with "Timestep too small", so CI is within its budget and ci:time left signoff/pending. The margin is small: a second clean-clone run, at commit 4c9e986 with the same code, took 28.8 minutes and 161.5 CPU-minutes, all SIGNOFF PASS. On 2 cores 155 to 162 CPU-minutes come to about 80 minutes. The fall from 357 CPU-minutes is larger than the shorter runs explain: the per-bench times of the bb6fbca run, scaled by the shorter ramps and the tester's fewer points, gave about 280 CPU-minutes, and whether that run shared the machine with other jobs was not recorded.
+
+## Trip-point noise over its limit at ff, 85 C with wcs passives
+Cause: the balanced OUT1 sat at the gate voltage that M1 needs for the stack current, 0.40 to 0.61 V over the corners and crossings, while the cascodes' sources sat a fixed gate-source step below TAP and VREF. At ff with wcs passives OUT1 came within 19 to 23 mV of INT, so XCT worked in triode, the pair's gain fell to about 10 dB and the noise referred to the rail reached 392 uV rms at ff_hot_wcs and 252 uV at ff_cold_wcs (`signoff run benches/crossings.toml` at commit 7c39db1, limit 300). The diode side failed the other way: at ss and 85 C with bcs passives DIODE sat 70 mV above INR, under XCR's saturation voltage. XCT's margin is OUT1 less TAP plus its own gate-source voltage less its saturation voltage, so the input devices do not enter it. Three attempts failed, each run on the schematics at eight corners and crossings with the noise bench's balance:
+1. The pair alone, with cascodes of 2.5 to 20 times the input W/L and inputs of W/L 0.03 to 0.2, left XCT 20 mV or more short of saturation at ff_hot_wcs and doubled the noise at tt (58 to 107 uV), because narrower devices leave weak inversion.
+2. A source resistor under M1 alone lifted OUT1 by 50 to 60 mV at every corner and cut the worst noise to 144 uV, but left XCT 74 mV short at ff_hot_wcs and put M2 46 mV into triode at ss_hot_bcs: under OUT2's 0.54 V at 85 C the stack leaves M2 no room for a lifted OUT1 unless M2 takes more of OUT1 across its own gate.
+3. A wider M1 over the resistor, which narrows OUT1's spread over the corners, and a narrower M2 saturated both cascodes, but the OUT1 clamp, a diode from OUT1 into TAIL, then drew 5 to 14 nA at the lifted balance and cost the pair about 8 dB.
+Fix: M1 is 0.45u wide over 14 rhigh units of 21 um (0.83 Mohm at tt), whose drop of 106 to 155 mV lifts OUT1 to 0.53 to 0.69 V (schematics, the same eight corners and crossings). The drop follows rhigh over the bias's rppd, so it is largest with wcs passives, where M1's overdrive is least. M2 is 1.2u wide, the replica's M2 0.6u and the tie 1u, and the replica's three M1 stand on 42 units, three times M1's resistor at a third of its current. The cascodes are 6u/2u and the mirror loads 4u/6.5u, so that DIODE keeps XCR saturated at ss. The clamp is gone, because with a fifth of M2's gate area OUT1 recovers from BAD in time: the hysteresis at code 4 reads 42.4 to 44.6 mV (40.4 to 45.1 mV before). The price is M1, which works 60 to 90 mV short of its own saturation voltage at the balance on the schematics, since M1, M2 and the cascodes cannot all saturate under a 0.54 V OUT2 at 85 C; the stack's gain from OUT1 to OUT2 fell by 2 to 5 dB and the pair's rose by 1 to 29 dB at the balance (schematics). The resistor also carries the stack current while BAD, so with the rail held at 1.0 V at fast_hot OUT2 sits at 0.33 V instead of near VSS and the Schmitt trigger draws 475 nA (66 nA before), 2.909 uA in all from the rail (supply bench, clean-clone sign-off run of commit 1d83dcd). In the clean-clone sign-off run of commit 1d83dcd the noise reads 57.5 to 68.0 uV rms at the three corners (43.2 to 133.9 uV before), pair_gain 40.8 to 43.2 dB (22.6 to 40.5 dB), the cascodes' margin over 4.3 kT/q 37.7 mV at least, the stack alone's phase margin 71.7 to 88.7 deg (84.5 to 100.4 deg) and early_good_margin 103 mV at least (201 mV). `make crossings` at commit 1d83dcd reads 52.8 to 70.7 uV rms and a cascode margin of 30.8 mV at least at the seven crossings, and an early_good_margin of 53 mV at ff_cold_wcs (175 mV before). The stack cell grew by 27 um in height for the resistor row, and the macro from 186.5 to 206.5 um (0.0757 to 0.0838 mm2).
+
+## Half the narrower M2 in the bias's replica let BIAS_OK rise early
+Cause: scaled with the stack's M2 to 0.4u/8u, the bias's replica M2 let BIAS_OK rise at a 0.736 V rail on a 10 us ramp at ff_cold_wcs, against 0.774 V at 2u/8u, and early_good_margin fell to 3.1 mV there and 39.5 mV at ss_cold on the schematics.
+Fix: the replica's M2 stays 2u/8u, wider than half the stack's M2.
+

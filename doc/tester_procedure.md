@@ -4,7 +4,7 @@ Fujrel's falling trip point is set by the tap of a rhigh divider of 171 units at
 
 You measure the trip point at coarse code 4 with fine 00, predict the coarse code just above 1.080 V by the divider's unit counts and measure it, then predict the fine setting nearest 1.080 V from that measurement and measure it too. Of the codes measured, the one nearest 1.080 V is blown into the trim fuses.
 
-Every figure below comes from the tester bench (fujrel/tester.py), which runs this procedure on the whole monitor with all six cells extracted and the test-mode logic co-simulated in Icarus, in the sign-off run of commit 027252f in a clean clone (.ci/run, every row met), or from the bench or netlist named.
+Every figure below comes from the tester bench (fujrel/tester.py), which runs this procedure on the whole monitor with all six cells extracted and the test-mode logic co-simulated in Icarus, in the sign-off run of commit 1d83dcd in a clean clone (.ci/run, every row met), or from the bench or netlist named.
 
 ## Pins
 
@@ -36,7 +36,7 @@ The fine bits are TRIM3 (half a unit, f[0]) and TRIM4 (one unit, f[1]). Test mod
 | Step | Action | Bench time | Length |
 |---|---|---|---|
 | 1 | Ramp VDD and FORCE together from 0 to 1.2 V | 0 us | 10 us |
-| 2 | Wait for NRST high | released at 40.1 to 68.4 us | up to 90 us |
+| 2 | Wait for NRST high | released at 38.3 to 66.1 us | up to 90 us |
 | 3 | Shift the key, coarse 4 and fine 00 (bits 0 0 1 0 0), 21 TCK cycles | 100 us | 2.1 us at 10 MHz |
 | 4 | Step FORCE to 1.15 V, then sweep it down to 1.03 V at 0.25 mV/us | 120 us | 480 us |
 | 5 | Record FORCE at the pin when TOUT falls, less the FORCE offset: V4 | during step 4 | |
@@ -85,27 +85,27 @@ Then choose the fine setting whose Vc x s(f) lies nearest 1.080 V:
 
 Each fine step lowers the trip point by about 3.2 mV, so from the coarse code just above 1.080 V the nearest fine setting leaves at most 1.6 mV by the ratios. Finally keep the code nearest 1.080 V among the three measured, V4, Vc and Vcf, so a reading that the mismatch of the shorted units moved is caught by the measurement and not taken from the ratio.
 
-The FORCE reading lies about 1.06 mV above the trip point of a rail sweep at the same code and supply (tester_match at tt in the sign-off run of commit 31e16cb; the run of commit 027252f reads 1.022 mV at tt and 0.929 to 1.121 mV over ten samples). The procedure subtracts 1.06 mV from every FORCE reading before it predicts or compares. Use your own tester's offset if you measure it on parts, since it includes the path from the force source to the pin.
+The FORCE reading lies about 1.1 to 1.4 mV above the trip point of a rail sweep at the same code and supply (tester_match in the sign-off run of commit 1d83dcd: 1.187 mV at tt, 1.354 mV at fast_hot and 1.084 to 1.303 mV over ten samples at tt). The procedure subtracts 1.06 mV, the figure at tt in the sign-off run of commit 31e16cb, from every FORCE reading before it predicts or compares. Use your own tester's offset if you measure it on parts, since it includes the path from the force source to the pin.
 
 ## Results of the tester bench
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| NRST released by the logic at | 50.854 us | 68.425 us | 40.065 us |
-| V4, FORCE reading at coarse 4 with fine 00, less the offset | 1.07856 V | 1.07781 V | 1.07934 V |
-| Coarse code chosen, and its reading Vc | 3, 1.09008 V | 3, 1.08930 V | 3, 1.09064 V |
-| Fine setting chosen, and its reading Vcf | 11, 1.08054 V | 11, 1.07978 V | 11, 1.08050 V |
-| Code fused (coarse, fine) | 3, 11 | 3, 11 | 3, 11 |
-| Rail-sweep trip at the fused code, at the corner's supply | 1.08057 V | 1.07983 V | 1.08143 V |
-| Same, less 1.080 V (tester_final_error) | 0.574 mV | -0.175 mV | 1.427 mV |
-| FORCE reading less the rail sweep at the fused code (tester_match) | 1.022 mV | 1.02 mV | 0.137 mV |
+| NRST released by the logic at | 48.555 us | 66.078 us | 38.317 us |
+| V4, FORCE reading at coarse 4 with fine 00, less the offset | 1.07894 V | 1.07809 V | 1.08006 V |
+| Coarse code chosen, and its reading Vc | 3, 1.09045 V | 3, 1.08959 V | 4, 1.08004 V |
+| Fine setting chosen, and its reading Vcf | 11, 1.08089 V | 11, 1.08006 V | 00, 1.07952 V |
+| Code fused (coarse, fine) | 3, 11 | 3, 11 | 4, 00 |
+| Rail-sweep trip at the fused code, at the corner's supply | 1.08076 V | 1.07990 V | 1.07974 V |
+| Same, less 1.080 V (tester_final_error) | 0.758 mV | -0.103 mV | -0.258 mV |
+| FORCE reading less the rail sweep at the fused code (tester_match) | 1.187 mV | 1.224 mV | 1.354 mV |
 | NRST edges from the exit word to the rail sweep | 0 | 0 | 0 |
 | Procedure steps gone wrong (tester_steps) | 0 | 0 | 0 |
 | Highest NRST from a 0.4 V rail up to release | 0.0133 % of rail | 0.0121 % of rail | 0.0134 % of rail |
 
-The fused code is coarse 3 with fine 11 at all three corners, because the corners move the untrimmed trip point by under 2 mV. The FORCE reading less the rail sweep is 0.14 mV at fast_hot in this run, against 1.02 mV at tt and slow_cold, and the procedure subtracts 1.06 mV at every corner.
+The fused code is coarse 3 with fine 11 at tt and slow_cold, and coarse 4 with fine 00 at fast_hot, whose reading at coarse 4 lies 0.06 mV above 1.080 V. The FORCE reading less the rail sweep is 1.35 mV at fast_hot in this run, against 1.19 mV at tt and 1.22 mV at slow_cold, and the procedure subtracts 1.06 mV at every corner.
 
-Over the ten mismatch samples at tt, the fused code's rail-sweep trip point less 1.080 V ranged from -1.179 to +1.557 mV, the FORCE reading less the rail sweep from 0.929 to 1.121 mV, and no sample showed an NRST edge after the exit.
+Over the ten mismatch samples at tt, the fused code's rail-sweep trip point less 1.080 V ranged from -0.937 to +1.050 mV, the FORCE reading less the rail sweep from 1.084 to 1.303 mV, and no sample showed an NRST edge after the exit.
 
 ## Special cases
 
@@ -115,4 +115,4 @@ Leave test mode only with TOUT at 1. At the exit the divider returns to VDD, and
 
 The rising trip point lies 30 to 60 mV above the falling one, so the chosen code rises near 1.12 V and TOUT returns at 1.2 V. A code much lower than the chosen one, such as coarse code 0 on a part whose V4 is high, can rise above 1.2 V, and TOUT then stays 0 after the sweep. Load coarse code 4 with fine 00 again (key and bits 0 0 1 0 0), wait for TOUT = 1, and only then exit.
 
-The logic's test flag can come up either way on a ramp, because its registers hold no defined state while the supply is below 0.4 V. NRST is low when the logic comes up, so the flag is cleared before release. The testdown bench starts with the flag at 1 and also keeps it set through a supply collapse in test mode, which is the worse case. With the flag starting at 1, TEST_EN fell at a rail of 0.407 V (tt), 0.447 V (slow_cold) and 0.402 V (fast_hot), and NRST stayed at most 0.0135 % of the rail up to release. After the collapse, on the next ramp, TEST_EN fell at 0.405 V (tt), 0.451 V (slow_cold) and 0.405 V (fast_hot), with NRST at most 0.0136 % of the rail.
+The logic's test flag can come up either way on a ramp, because its registers hold no defined state while the supply is below 0.4 V. NRST is low when the logic comes up, so the flag is cleared before release. The testdown bench starts with the flag at 1 and also keeps it set through a supply collapse in test mode, which is the worse case. With the flag starting at 1, TEST_EN fell at a rail of 0.406 V (tt), 0.447 V (slow_cold) and 0.401 V (fast_hot), and NRST stayed at most 0.0135 % of the rail up to release. After the collapse, on the next ramp, TEST_EN fell at 0.405 V (tt), 0.451 V (slow_cold) and 0.402 V (fast_hot), with NRST at most 0.0136 % of the rail.
