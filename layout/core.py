@@ -317,9 +317,7 @@ def draw_stack():
     layout.row(replica_row)
 
     # M1's source resistor and the replica's, three times as long, in one row of equal rhigh units
-    base, ends = draw_resistor(layout, "rhigh", [(14, "S1"), (42, "MRS")], 21, pitch=1.4)
-    for x, bottom in ends:
-        layout.stub(x, bottom, base - 4.2, width=0.3)
+    draw_resistor(layout, "rhigh", [(14, "S1"), (42, "MRS")], 21, pitch=1.4, grounded=True)
 
     # The sense amplifier's nets and MID rise among their devices; the rest join on spines at the left.
     # NBIAS joins nothing in this cell, and stays a labelled port for the core's port list.
@@ -408,8 +406,7 @@ def draw_bias():
     draw_capacitor(layout, logic, 76.0)
     layout.row(replica_foot)
     layout.row(pair)
-    base, [(x, bottom)] = draw_resistor(layout, "rppd", [(18, "RS")], 51)
-    layout.stub(x, bottom, base - 3.2, width=0.3)
+    draw_resistor(layout, "rppd", [(18, "RS")], 51, grounded=True)
 
     layout.spines(["OK_N", "LIVE", "STRONG", "REPLICA", "BIAS_OK", "DEAD", "VC", "VM", "DU1", "DU2", "RN1", "X",
                    "RS", "PBIAS", "NBIAS", "VDD", "VSS"])
@@ -443,12 +440,12 @@ def top_plate_to(layout, x, y, to_y):
     return x + 11.18
 
 
-def draw_resistor(layout, kind, chains, length, x0=0.0, pitch=RESISTOR_PITCH):
+def draw_resistor(layout, kind, chains, length, x0=0.0, pitch=RESISTOR_PITCH, grounded=False):
     """Chains of equal units in series in one row from x0, a dummy at each end, between two tie strips.
 
     Each chain is (count, first), and its first unit's bottom end goes out on a track of the net first, each chain's
     track a pitch below the one before. Returns the base of the units and, for each chain, the bottom end of its
-    last unit, which is free for an even count."""
+    last unit, which is free for an even count; grounded ties those ends to the bottom strip instead."""
     unit = kit_cell(kind, w="0.5u", l=f"{length}u", b="0")
     pads = sorted(boxes(unit, METAL1), key=lambda box: box[0][1])
     bottom_pad, top_pad = pads[0], pads[-1]
@@ -485,6 +482,11 @@ def draw_resistor(layout, kind, chains, length, x0=0.0, pitch=RESISTOR_PITCH):
         x, bottom, _ = ends[start + size - 1]
         free.append((x, bottom))
         start += size
+
+    # tie the chains' last ends to VSS
+    if grounded:
+        for x, bottom in free:
+            layout.stub(x, bottom, bottom_y, width=0.3)
 
     layout.tap_strip("ptap1", "VSS", bottom_y, x_left=x0 - 0.5, x_right=x0 + width)
     layout.y = bottom_y - 1.3
